@@ -174,7 +174,7 @@ XCW2 botn vssa cparasitic c=5f
 .ends dacslice
 
 * switched-capacitor network of int1 around OTA1
-.subckt int1sc vinp vinn vrefp vrefn vcmi sump sumn x1p x1n sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1b p1e p2 vdda vssa
+.subckt int1sc vinp vinn vrefp vrefn vcmi sump sumn x1p x1n sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1b p1e p2 rst_n vdda vssa
 
 * boosted gates
 xbootp vinp boostp p1 p1b vdda vssa bootstrap
@@ -222,9 +222,9 @@ XCW10 p2 vssa cparasitic c=50f
 .ends int1sc
 
 * first integrator
-.subckt int1 vinp vinn vrefp vrefn vcm vcmi x1p x1n sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1b p1e p1eb p2 p2b p2e p2eb ib vdda vssa
+.subckt int1 vinp vinn vrefp vrefn vcm vcmi x1p x1n sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1b p1e p1eb p2 p2b p2e p2eb ib rst_n vdda vssa
 * p1eb, p2e and p2eb are not needed here.
-xsc vinp vinn vrefp vrefn vcmi sump sumn x1p x1n sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1b p1e p2 vdda vssa int1sc
+xsc vinp vinn vrefp vrefn vcmi sump sumn x1p x1n sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1b p1e p2 rst_n vdda vssa int1sc
 * The p-side summing node drives the inverting input, so x1p rises with vinp.
 xota sumn sump x1p x1n vcm p1 p1b p2 p2b ib vdda vssa ota1
 XCW1 p2b vssa cparasitic c=20f

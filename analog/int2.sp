@@ -96,7 +96,7 @@ xcore inp inn outp outn cmfb vbcm ib vdda vssa ota2_core
 xcmfb outp outn cmfb vcm vbcm p1 p1b p2 p2b vdda vssa ota2_cmfb
 .ends
 
-.subckt int2_sc x1p x1n vcm vcmi sump sumn x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb vdda vssa
+.subckt int2_sc x1p x1n vcm vcmi sump sumn x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb rst_n vdda vssa
 
 * sampling and integrating caps
 xcsp tpp bpp cap_cmim w=18.2574u l=18.2574u ; 0.5 pF, gain 2 with Cint2
@@ -138,8 +138,8 @@ xcwp2 p2 vssa cparasitic c=10f
 xcwp2b p2b vssa cparasitic c=10f
 .ends
 
-.subckt int2 x1p x1n vcm vcmi x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb ib vdda vssa
-xsc x1p x1n vcm vcmi sump sumn x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb vdda vssa int2_sc
+.subckt int2 x1p x1n vcm vcmi x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb ib rst_n vdda vssa
+xsc x1p x1n vcm vcmi sump sumn x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb rst_n vdda vssa int2_sc
 * The p-side summing node drives inn, so x2p rises with x1p.
 xota sumn sump x2p x2n vcm p1 p1b p2 p2b ib vdda vssa ota2
 .ends

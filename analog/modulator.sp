@@ -8,9 +8,9 @@ xbias ibias ib1 ib2 vcmi vdda vssa bias
 xclockgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe strobeb clkl vdda vssa clockgen
 
 xint1 vinp vinn vrefp vrefn vcm vcmi x1p x1n sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb ib1 vdda vssa int1
++ p1 p1b p1e p1eb p2 p2b p2e p2eb ib1 rst_n vdda vssa int1
 
-xint2 x1p x1n vcm vcmi x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdda vssa int2
+xint2 x1p x1n vcm vcmi x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 rst_n vdda vssa int2
 
 xquantizer vinp vinn x1p x1n x2p x2n vrefp vrefn vcm vcmi p1 p1b p1e p1eb p2 p2b p2e p2eb
 + strobe strobeb t7 t6 t5 t4 t3 t2 t1 t0 vdda vssa quantizer

@@ -28,8 +28,8 @@ DECK = """* int1_settle: full DAC steps with the real loads
 xbias ibias ib1 ib2 vcmi vdda 0 bias
 xclockgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe strobeb clkl vdda 0 clockgen
 xint1 vinp vinn vrefp vrefn vcm vcmi x1p x1n sel sel sel sel sel sel sel sel
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb ib1 vdda 0 int1
-xint2 x1p x1n vcm vcmi x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdda 0 int2
++ p1 p1b p1e p1eb p2 p2b p2e p2eb ib1 vdda vdda 0 int1
+xint2 x1p x1n vcm vcmi x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdda vdda 0 int2
 xquantizer vinp vinn x1p x1n x2p x2n vrefp vrefn vcm vcmi p1 p1b p1e p1eb p2 p2b p2e p2eb
 + strobe strobeb t7 t6 t5 t4 t3 t2 t1 t0 vdda 0 quantizer
 

@@ -40,8 +40,8 @@ DECK = """* switch_ron: {phase} held, levels {u} / {x}, {current} A into each sw
 .include {netlist}
 
 xint1 vinp vinn vrefp vrefn vcm vcmi x1p x1n vdda vdda vdda vdda 0 0 0 0
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb ib1 vdda 0 int1
-xint2 x1p x1n vcm vcmi x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdda 0 int2
++ p1 p1b p1e p1eb p2 p2b p2e p2eb ib1 vdda vdda 0 int1
+xint2 x1p x1n vcm vcmi x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 vdda vdda 0 int2
 xquantizer vinp vinn x1p x1n x2p x2n vrefp vrefn vcm vcmi p1 p1b p1e p1eb p2 p2b p2e p2eb
 + strobe strobeb t7 t6 t5 t4 t3 t2 t1 t0 vdda 0 quantizer
 

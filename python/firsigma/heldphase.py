@@ -21,7 +21,7 @@ HOLD_TIME = {"p1": 24e-9, "p2": 47e-9}
 # network and OTA of each integrator; the p side summing node drives the OTA's inn
 BLOCKS = {
     "int1": {
-        "network": "xsc vinp vinn vrefp_cell vrefn vcmi sump sumn fbp fbn {sel} p1 p1b p1e p2 vdda 0 int1sc",
+        "network": "xsc vinp vinn vrefp_cell vrefn vcmi sump sumn fbp fbn {sel} p1 p1b p1e p2 vdda vdda 0 int1sc",
         "core": "ota1core",
         "cmfb": "ota1cmfb",
         "phases": ["p2"],
@@ -29,7 +29,7 @@ BLOCKS = {
         "load": {"p2": "xwire_p fbp 0 cparasitic c=30f\nxwire_n fbn 0 cparasitic c=30f"},
     },
     "int2": {
-        "network": "xsc xin_p xin_n vcm vcmi sump sumn fbp fbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdda 0 int2_sc",
+        "network": "xsc xin_p xin_n vcm vcmi sump sumn fbp fbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdda vdda 0 int2_sc",
         "core": "ota2_core",
         "cmfb": "ota2_cmfb",
         "phases": ["p2", "p1"],
