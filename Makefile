@@ -28,11 +28,13 @@ logic:
 dc: setup
 	signoff sim signoff/firsigma.toml mod_dc --corner $(CORNER) --at vin_fs=$(VIN_FS)
 
+CONFIGS := signoff/firsigma.toml signoff/int1.toml
+
+# every configuration runs, and the target fails if any of them failed
 test: setup
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/firsigma.toml
-	@echo "pending rows (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "pending rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
