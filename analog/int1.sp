@@ -3,42 +3,51 @@
 * OTA1 core, folded cascode with a PMOS input pair
 .subckt ota1core inp inn outp outn cmfb vbn ib vdda vssa
 
-* bias from the 10 uA sunk at ib
-XMB0 ib ib vdda vdda sg13_lv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; reference diode, 10 uA, one tail finger
-XMB1 pfeed ib vdda vdda sg13_lv_pmos w=9.3u l=0.8u ng=1 as=3.162p ad=3.162p ps=19.28u pd=19.28u ; one top-source finger, about 10 uA into the sink reference
-XMB1C vbn vbcp pfeed vdda sg13_lv_pmos w=6.7u l=0.4u ng=1 as=2.278p ad=2.278p ps=14.08u pd=14.08u ; cascode, so the feed sees the top sources' Vsd
-XMB2 nref vbn vssa vssa sg13_lv_nmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; sink reference, 30 uA, 1/12 of a fold sink
-XMB2C vbn vbcn nref vssa sg13_lv_nmos w=6.7u l=0.8u ng=1 as=2.278p ad=2.278p ps=14.08u pd=14.08u ; holds the reference at the fold-node voltage
-* replica of half the tail
-* The sink reference must carry what a fold sink carries. The tail runs at a larger Vsd than the
-* reference diode, so a plain copy of the top source left the output CM 4.6 mV high at ff_cold.
-XMB7 rtail ib vdda vdda sg13_lv_pmos w=12u l=0.4u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; two tail fingers, 20 uA at the tail's Vsd
-XMB8 nref inp rtail rtail sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one pair finger, puts rtail at the tail's voltage
-XMB9 nref inn rtail rtail sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one pair finger, puts rtail at the tail's voltage
-XMB3 vbcn ib vdda vdda sg13_lv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 10 uA into the NMOS cascode bias
-XMB4 vbcn vbcn vssa vssa sg13_lv_nmos w=0.8u l=1.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; weak diode, fold nodes near 0.25 V
-XMB5 vbcp vbcn vssa vssa sg13_lv_nmos w=0.8u l=1.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; copies MB4, keeps vbcp independent of vbn
-XMB6 vbcp vbcp vdda vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak diode, about 0.3 V across the top sources
+* PMOS sources
+* Every PMOS source is a whole number of 9.3/0.8 um fingers, the reference diode's own finger.
+XMB0 ib ib vdda vdda sg13_lv_pmos w=9.3u l=0.8u ng=1 as=3.162p ad=3.162p ps=19.28u pd=19.28u ; reference diode
+XMB1 pfeed ib vdda vdda sg13_lv_pmos w=9.3u l=0.8u ng=1 as=3.162p ad=3.162p ps=19.28u pd=19.28u ; one top-source finger into the sink reference
+XMB3 vbcn ib vdda vdda sg13_lv_pmos w=9.3u l=0.8u ng=1 as=3.162p ad=3.162p ps=19.28u pd=19.28u ; one finger into the NMOS cascode replica
+XMB7 rtail ib vdda vdda sg13_lv_pmos w=18.6u l=0.8u ng=2 as=6.324p ad=6.324p ps=37.88u pd=37.88u ; two tail fingers at the tail's Vsd
+XM0 tail ib vdda vdda sg13_lv_pmos w=446.4u l=0.8u ng=48 as=151.8p ad=151.8p ps=893.5u pd=893.5u ; tail, 48 fingers, 478 uA at tt
+XM9 srcn ib vdda vdda sg13_lv_pmos w=111.6u l=0.8u ng=12 as=37.94p ad=37.94p ps=223.9u pd=223.9u ; top source, 12 fingers, 113 uA at tt, long for low flicker noise
+XM10 srcp ib vdda vdda sg13_lv_pmos w=111.6u l=0.8u ng=12 as=37.94p ad=37.94p ps=223.9u pd=223.9u ; top source, 12 fingers, 113 uA at tt, long for low flicker noise
 
-* input pair and tail
+* sink reference
+* The sink reference carries what a fold sink carries: one top-source finger through a PMOS cascode at
+* the top sources' Vsd, and a replica of half the tail with a pair finger on the real inputs.
+XMB1C vbn vbcp pfeed vdda sg13_lv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; PMOS cascode density, 1 uA/um
+XMB8 nref inp rtail rtail sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one pair finger
+XMB9 nref inn rtail rtail sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one pair finger
+XMB2 nref vbn vssa vssa sg13_lv_nmos w=9u l=2u ng=3 as=3.06p ad=3.06p ps=18.68u pd=18.68u ; three sink fingers, 29 uA at tt
+XMB2C vbn vbcn nref vssa sg13_lv_nmos w=13.3u l=1.2u ng=1 as=4.522p ad=4.522p ps=27.28u pd=27.28u ; NMOS cascode density, holds nref at the fold voltage
+
+* cascode bias replicas
+* Each cascode bias is a cascode finger run as a diode at a fraction of its density, on top of a source
+* replica with twice the fingers it needs, so the source sits in triode. The fold nodes then sit 60 to
+* 75 mV above the sinks' Vdsat and the top sources' drains 20 to 35 mV inside theirs at every corner,
+* which leaves the PMOS cascodes their share of the 1.08 V.
+XMB4 vbcn vbcn nrep vssa sg13_lv_nmos w=1.2u l=1.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; 1/11 of the cascode density
+XMB5 nrep vbn vssa vssa sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; two sink fingers at 10 uA
+XMB10 psink vbn vssa vssa sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; one sink finger, 10 uA out of the PMOS replica
+XMB11 vbcp vbcn psink vssa sg13_lv_nmos w=13.3u l=1.2u ng=1 as=4.522p ad=4.522p ps=27.28u pd=27.28u ; cascode, so the finger copies at the sinks' Vds
+XMB6 vbcp vbcp prep vdda sg13_lv_pmos w=1.43u l=0.4u ng=1 as=0.486p ad=0.486p ps=3.54u pd=3.54u ; 1/7 of the PMOS cascode density
+XMB12 prep ib vdda vdda sg13_lv_pmos w=18.6u l=0.8u ng=2 as=6.324p ad=6.324p ps=37.88u pd=37.88u ; two top-source fingers at 10 uA
+
+* input pair
 * The pair's n-well sits on the tail node to remove body effect, which buys headroom at 1.08 V.
-XM0 tail ib vdda vdda sg13_lv_pmos w=288u l=0.4u ng=48 as=97.92p ad=97.92p ps=576.7u pd=576.7u ; tail 480 uA, 48x the reference
-XM1 foldn inp tail tail sg13_lv_pmos w=96u l=0.3u ng=24 as=32.64p ad=32.64p ps=192.7u pd=192.7u ; gm 2.9 mS at 240 uA, for 0.1 % in 20 ns at ss_hot
-XM2 foldp inn tail tail sg13_lv_pmos w=96u l=0.3u ng=24 as=32.64p ad=32.64p ps=192.7u pd=192.7u ; gm 2.9 mS at 240 uA, for 0.1 % in 20 ns at ss_hot
+XM1 foldn inp tail tail sg13_lv_pmos w=96u l=0.3u ng=24 as=32.64p ad=32.64p ps=192.7u pd=192.7u ; gm 2.9 mS at tt and 2.4 mS at ss_hot, for settling there
+XM2 foldp inn tail tail sg13_lv_pmos w=96u l=0.3u ng=24 as=32.64p ad=32.64p ps=192.7u pd=192.7u ; gm 2.9 mS at tt and 2.4 mS at ss_hot, for settling there
 
-* folding sinks, steered by the CMFB
-* The CMFB drives the whole sink, because the output CM error is the mirrors' residual imbalance
-* over this gm, and half the sink left 8 mV at ff_cold.
-XM3 foldn cmfb vssa vssa sg13_lv_nmos w=72u l=1u ng=36 as=24.48p ad=24.48p ps=144.7u pd=144.7u ; 360 uA, 36x the reference at cmfb = vbn
-XM4 foldp cmfb vssa vssa sg13_lv_nmos w=72u l=1u ng=36 as=24.48p ad=24.48p ps=144.7u pd=144.7u ; 360 uA, 36x the reference at cmfb = vbn
+* folding sinks, steered whole by the CMFB
+XM3 foldn cmfb vssa vssa sg13_lv_nmos w=108u l=2u ng=36 as=36.72p ad=36.72p ps=216.7u pd=216.7u ; 36 reference fingers, 352 uA at tt, long for output resistance
+XM4 foldp cmfb vssa vssa sg13_lv_nmos w=108u l=2u ng=36 as=36.72p ad=36.72p ps=216.7u pd=216.7u ; 36 reference fingers, 352 uA at tt, long for output resistance
 
-* output branches
-XM5 outn vbcn foldn vssa sg13_lv_nmos w=80u l=0.8u ng=20 as=27.2p ad=27.2p ps=160.7u pd=160.7u ; cascode, 120 uA at low Vdsat
-XM6 outp vbcn foldp vssa sg13_lv_nmos w=80u l=0.8u ng=20 as=27.2p ad=27.2p ps=160.7u pd=160.7u ; cascode, 120 uA at low Vdsat
-XM7 outn vbcp srcn vdda sg13_lv_pmos w=80u l=0.4u ng=20 as=27.2p ad=27.2p ps=160.7u pd=160.7u ; cascode, 120 uA at low Vdsat
-XM8 outp vbcp srcp vdda sg13_lv_pmos w=80u l=0.4u ng=20 as=27.2p ad=27.2p ps=160.7u pd=160.7u ; cascode, 120 uA at low Vdsat
-XM9 srcn ib vdda vdda sg13_lv_pmos w=111.6u l=0.8u ng=12 as=37.94p ad=37.94p ps=223.9u pd=223.9u ; top source 120 uA, long for low flicker noise
-XM10 srcp ib vdda vdda sg13_lv_pmos w=111.6u l=0.8u ng=12 as=37.94p ad=37.94p ps=223.9u pd=223.9u ; top source 120 uA, long for low flicker noise
+* output cascodes
+XM5 outn vbcn foldn vssa sg13_lv_nmos w=160u l=1.2u ng=20 as=54.4p ad=54.4p ps=320.7u pd=320.7u ; long for gain, short enough for the fold pole
+XM6 outp vbcn foldp vssa sg13_lv_nmos w=160u l=1.2u ng=20 as=54.4p ad=54.4p ps=320.7u pd=320.7u ; long for gain, short enough for the fold pole
+XM7 outn vbcp srcn vdda sg13_lv_pmos w=120u l=0.4u ng=20 as=40.8p ad=40.8p ps=240.7u pd=240.7u ; wide for a low Vdsat at ss_hot
+XM8 outp vbcp srcp vdda sg13_lv_pmos w=120u l=0.4u ng=20 as=40.8p ad=40.8p ps=240.7u pd=240.7u ; wide for a low Vdsat at ss_hot
 
 * wire loads
 XCW1 tail vssa cparasitic c=15f
@@ -54,8 +63,8 @@ XCW7 cmfb vssa cparasitic c=10f
 .subckt ota1cmfb outp outn cmfb vcm vbn p1 p1b p2 p2b vdda vssa
 
 * sense and refresh caps
-XCS1 cmfb outp cap_cmim w=14.09u l=14.09u ; sense 300 fF, a third of the sink gates on cmfb
-XCS2 cmfb outn cap_cmim w=14.09u l=14.09u ; sense 300 fF, a third of the sink gates on cmfb
+XCS1 cmfb outp cap_cmim w=14.09u l=14.09u ; sense 300 fF, the pair against 3.1 pF of sink gates on cmfb
+XCS2 cmfb outn cap_cmim w=14.09u l=14.09u ; sense 300 fF, the pair against 3.1 pF of sink gates on cmfb
 XCR1 refbp refap cap_cmim w=9.95u l=9.95u ; refresh 150 fF, half the sense cap
 XCR2 refbn refan cap_cmim w=9.95u l=9.95u ; refresh 150 fF, half the sense cap
 
@@ -203,10 +212,6 @@ XCIP1 sump x1p cap_cmim w=25.77u l=25.77u ; 1 pF half of Cint
 XCIP2 sump x1p cap_cmim w=25.77u l=25.77u ; 1 pF half of Cint
 XCIN1 sumn x1n cap_cmim w=25.77u l=25.77u ; 1 pF half of Cint
 XCIN2 sumn x1n cap_cmim w=25.77u l=25.77u ; 1 pF half of Cint
-
-* output load
-XCLP x1p vssa cap_cmim w=22u l=22u ; 0.73 pF, brings the phase-2 load to 2 pF for noise
-XCLN x1n vssa cap_cmim w=22u l=22u ; 0.73 pF, brings the phase-2 load to 2 pF for noise
 
 * wire loads
 XCW1 sump vssa cparasitic c=20f
