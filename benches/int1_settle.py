@@ -4,7 +4,8 @@
 u = 0 and all eight elements flip between the two references every clock, so
 x1 steps by 0.3 V differential in each phase 2, up and down in turn. The time
 counts from the rise of p2, when the reference switches close, and the settled
-value is the one just before p2 starts to fall.
+value is taken where p2 has fallen to 99 % of the supply, before the switches
+begin to open.
 """
 import sys
 from pathlib import Path
@@ -13,8 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from firsigma.bench import BenchError, main_guard, run, run_dir, signoff_inputs  # noqa: E402
-from firsigma.decode import rising_edges  # noqa: E402
-from firsigma.settle import worst_settling  # noqa: E402
+from firsigma.settle import phase_window, worst_settling  # noqa: E402
 
 PERIOD = 50e-9
 RAMP = 200e-9
@@ -82,23 +82,18 @@ def main() -> None:
         raise BenchError("int1_settle.dat is not three vectors")
     time, x1 = data[:, 0], data[:, 1] - data[:, 3]
     p2 = data[:, 5]
-    # the phase ends where p2 starts to fall (90 %), before the switches inject charge
-    starts = rising_edges(time, p2, vdd / 2)
-    ends = rising_edges(time, vdd - p2, 0.1 * vdd)
     phases = []
     for cycle in MEASURED:
-        start = starts[(starts > cycle * PERIOD) & (starts < (cycle + 1) * PERIOD)]
-        if len(start) != 1:
-            raise BenchError(f"no single p2 edge in cycle {cycle}")
-        end = ends[ends > start[0]]
-        if len(end) == 0:
-            raise BenchError(f"p2 of cycle {cycle} does not end in the record")
-        phases.append((start[0], end[0]))
+        start, end = phase_window(time, p2, vdd, cycle * PERIOD)
+        if start > (cycle + 1) * PERIOD:
+            raise BenchError(f"no p2 edge in cycle {cycle}")
+        phases.append((start, end))
     steps = [np.interp(end, time, x1) - np.interp(start, time, x1) for start, end in phases]
     settle = worst_settling(time, x1, phases)
     print(f"first_step_mv = {steps[0] * 1e3:.2f}")
     print(f"second_step_mv = {steps[1] * 1e3:.2f}")
     print(f"settle_ns = {settle * 1e9:.3f}")
+    print(f"window_ns = {min(end - start for start, end in phases) * 1e9:.3f}")
 
 
 if __name__ == "__main__":
