@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from firsigma.bench import BenchError, main_guard, run, run_dir  # noqa: E402
 from firsigma.heldphase import BLOCKS, check_common_mode, clocks, common_deck, held_sources, settle  # noqa: E402
-from firsigma.loopgain import margins, tian  # noqa: E402
+from firsigma.loopgain import margins, split_loops  # noqa: E402
 
 
 def loop_gain(work, common, vdd, phase, held):
@@ -47,9 +47,7 @@ def loop_gain(work, common, vdd, phase, held):
         freq = table[:, 0]
     fbp, fbn, ip, i_n, amp_p, amp_n, sump, sumn = range(8)
     dm_v, dm_i, cm_v, cm_i = (data[name] for name, _, _ in runs)
-    loop_dm = tian(dm_v[fbp] - dm_v[fbn], dm_v[ip] - dm_v[i_n], dm_i[fbp] - dm_i[fbn], dm_i[ip] - dm_i[i_n])
-    loop_cm = tian((cm_v[fbp] + cm_v[fbn]) / 2, (cm_v[ip] + cm_v[i_n]) / 2,
-                   (cm_i[fbp] + cm_i[fbn]) / 2, (cm_i[ip] + cm_i[i_n]) / 2)
+    loop_dm, loop_cm = split_loops(*[[run[k] for k in (fbp, fbn, ip, i_n)] for run in (dm_v, dm_i, cm_v, cm_i)])
     ota_gain = (dm_v[amp_p] - dm_v[amp_n]) / (dm_v[sumn] - dm_v[sump])
     return freq, loop_dm, loop_cm, ota_gain, cm_error
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from firsigma.loopgain import LoopGainError, margins, tian
+from firsigma.loopgain import LoopGainError, margins, split_loops, tian
 
 
 def probe_runs(gain, z_out, z_load):
@@ -58,3 +58,61 @@ def test_margins_reject_a_loop_with_no_crossing_or_bad_axis():
         margins(freq[::-1], np.full(10, 100.0 + 0j))
     with pytest.raises(LoopGainError):
         tian(np.ones(3), np.ones(3), np.ones(2), np.ones(3))
+
+
+def two_sided_runs(a_dm, a_cm, z_out, z_load):
+    """The four probe runs of a fully differential loop, solved by nodal analysis.
+
+    Each side has a probe source from x (+) to the amplifier output a (-), a
+    current source into x and a load from x to ground. The amplifier drives a
+    through z_out with -(a_dm (xp - xn) / 2 + a_cm (xp + xn) / 2) on the p side
+    and -(-a_dm (xp - xn) / 2 + a_cm (xp + xn) / 2) on the n side.
+    """
+    drives = [((0.5, -0.5), (0, 0)), ((0, 0), (0.5, -0.5)), ((1, 1), (0, 0)), ((0, 0), (1, 1))]
+    runs = []
+    for (vp_probe, vn_probe), (ip_probe, in_probe) in drives:
+        run = [[], [], [], []]
+        for ad, ac, zo, zl in zip(a_dm, a_cm, z_out, z_load):
+            # unknowns: xp, ap, ivp, xn, an, ivn (iv flows into the probe's + side)
+            m = np.zeros((6, 6), dtype=complex)
+            rhs = np.zeros(6, dtype=complex)
+            for side, sign, v_probe, i_probe in ((0, 1, vp_probe, ip_probe), (3, -1, vn_probe, in_probe)):
+                x, a, iv = side, side + 1, side + 2
+                m[side, x] = -1 / zl
+                m[side, iv] = -1
+                rhs[side] = -i_probe
+                # iv + (e - va) / zo = 0 with e = -(sign ad (xp - xn) / 2 + ac (xp + xn) / 2)
+                m[side + 1, iv] = 1
+                m[side + 1, a] = -1 / zo
+                m[side + 1, 0] += -(sign * ad / 2 + ac / 2) / zo
+                m[side + 1, 3] += -(-sign * ad / 2 + ac / 2) / zo
+                m[side + 2, x] = 1
+                m[side + 2, a] = -1
+                rhs[side + 2] = v_probe
+            xp, _, ivp, xn, _, ivn = np.linalg.solve(m, rhs)
+            for store, value in zip(run, (xp, xn, ivp, ivn)):
+                store.append(value)
+        runs.append([np.array(values) for values in run])
+    return runs
+
+
+def test_split_loops_separates_differential_and_common_mode_gains():
+    freq = np.logspace(3, 10, 60)
+    a_dm = two_pole_loop(freq, 800.0, 1e5, 2e8)
+    a_cm = two_pole_loop(freq, 60.0, 1e6, 5e7)
+    z_out = np.full(60, 500 + 0j)
+    z_load = 1 / (1 / 5e3 + 1j * 2 * np.pi * freq * 2e-13)
+    share = z_load / (z_load + z_out)
+    runs = two_sided_runs(a_dm, a_cm, z_out, z_load)
+    loop_dm, loop_cm = split_loops(*runs)
+    assert np.allclose(loop_dm, a_dm * share, rtol=1e-9)
+    assert np.allclose(loop_cm, a_cm * share, rtol=1e-9)
+    assert margins(freq, loop_dm)[0] == pytest.approx(20 * np.log10(800 * 5e3 / 5.5e3), abs=0.01)
+
+
+def test_split_loops_rejects_a_run_without_both_sides():
+    runs = two_sided_runs(np.full(5, 100.0), np.full(5, 10.0), np.full(5, 100.0 + 0j), np.full(5, 1e3 + 0j))
+    with pytest.raises(LoopGainError):
+        split_loops(runs[0][:3], runs[1], runs[2], runs[3])
+    with pytest.raises(LoopGainError):
+        split_loops(runs[0], runs[1], runs[2], [value[:4] for value in runs[3]])

@@ -18,15 +18,31 @@ PERIOD = 50e-9
 # hold points in the last cycle: late in p1, and late in p2
 HOLD_TIME = {"p1": 24e-9, "p2": 47e-9}
 
+# x1's phase-1 load on one side: int2's Cs2 behind its switches, and the quantizer's x1 gate into the
+# 32 x1 units of the eight adders, in series with the 24 other units on the floating top plates. The
+# 1 Gohm keeper gives the floating plates a DC path and nothing else.
+X1_LOAD_P1 = """xcs2_gate_n_{side} fb{side} p1 cs2_bottom_{side} 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcs2_gate_p_{side} fb{side} p1b cs2_bottom_{side} vdda sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcs2_{side} cs2_top_{side} cs2_bottom_{side} cap_cmim w=18.2574u l=18.2574u
+xcs2_reset_{side} cs2_top_{side} p1e vcmi 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xadder_gate_n_{side} fb{side} p1 adder_bottom_{side} 0 sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xadder_gate_p_{side} fb{side} p1b adder_bottom_{side} vdda sg13_lv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xadder_wire_{side} adder_bottom_{side} 0 cparasitic c=30f
+xadder_x1_{side} adder_top_{side} adder_bottom_{side} cap_cmim w=20.36u l=20.36u
+xadder_rest_{side} adder_top_{side} 0 cap_cmim w=17.64u l=17.64u
+radder_keeper_{side} adder_top_{side} 0 1g"""
+
 # network and OTA of each integrator; the p side summing node drives the OTA's inn
 BLOCKS = {
     "int1": {
         "network": "xsc vinp vinn vrefp_cell vrefn vcmi sump sumn fbp fbn {sel} p1 p1b p1e p2 vdda vdda 0 int1sc",
         "core": "ota1core",
         "cmfb": "ota1cmfb",
-        "phases": ["p2"],
+        "phases": ["p2", "p1"],
         # int2 and the adders sample x1 in p1 only, so in p2 x1 carries the route alone
-        "load": {"p2": "xwire_p fbp 0 cparasitic c=30f\nxwire_n fbn 0 cparasitic c=30f"},
+        "load": {"p2": "xwire_p fbp 0 cparasitic c=30f\nxwire_n fbn 0 cparasitic c=30f",
+                 "p1": "xwire_p fbp 0 cparasitic c=30f\nxwire_n fbn 0 cparasitic c=30f\n"
+                       + "\n".join(X1_LOAD_P1.format(side=side) for side in ("p", "n"))},
     },
     "int2": {
         "network": "xsc xin_p xin_n vcm vcmi sump sumn fbp fbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdda vdda 0 int2_sc",
@@ -176,3 +192,4 @@ def settle(work, common, vdd, phase):
         held["cmfb"] = x1
         return held
     raise BenchError(f"held operating point in {phase} did not reach the settled common mode")
+

@@ -20,6 +20,24 @@ def tian(v_run1, i_run1, v_run2, i_run2):
     return -1.0 / (1.0 - 1.0 / (2.0 * (i1 * v2 - v1 * i2) + v1 + i2))
 
 
+def split_loops(dm_voltage_run, dm_current_run, cm_voltage_run, cm_current_run):
+    """Differential and common-mode loop gains from probes on both sides.
+
+    Each run is (v_p, v_n, i_p, i_n) at the two probes. The differential runs
+    drive the sides with 0.5 and -0.5, so their differences are the response
+    to a unit differential drive; the common-mode runs drive both sides with
+    1, and their means are the response to a unit common-mode drive.
+    """
+    runs = [tuple(np.asarray(x, dtype=complex) for x in run)
+            for run in (dm_voltage_run, dm_current_run, cm_voltage_run, cm_current_run)]
+    if any(len(run) != 4 for run in runs):
+        raise LoopGainError("each probe run needs v and i on both sides")
+    (vp1, vn1, ip1, in1), (vp2, vn2, ip2, in2), (vp3, vn3, ip3, in3), (vp4, vn4, ip4, in4) = runs
+    loop_dm = tian(vp1 - vn1, ip1 - in1, vp2 - vn2, ip2 - in2)
+    loop_cm = tian((vp3 + vn3) / 2, (ip3 + in3) / 2, (vp4 + vn4) / 2, (ip4 + in4) / 2)
+    return loop_dm, loop_cm
+
+
 def margins(freq, loop):
     """DC gain in dB, unity-gain frequency and phase margin in degrees."""
     freq = np.asarray(freq, dtype=float)
