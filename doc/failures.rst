@@ -198,3 +198,43 @@ inputs. The cause is not found yet. The first suspects are the half-tail
 replica added to OTA1's bias, whose pair fingers sit on the summing nodes, and
 the overdrive of the NMOS summing-node switches at 1.08 V. The row is on the
 pending list.
+
+int1: OTA1 bias moving with the corner
+--------------------------------------
+The top sources (L 0.8 um) copied a reference diode of L 0.4 um, and both
+cascode biases came from weak diodes. At ss_cold the top sources carried
+110 uA, the tail 443 uA, and the fold nodes sat only 50 mV above the sinks'
+Vdsat, which gave 50.4 dB of DC gain. Every PMOS source is now a whole number
+of the diode's own 9.3/0.8 um finger. Each cascode bias is a cascode finger
+run as a diode at a fraction of its density, stacked on a source replica with
+twice the fingers it needs. The fold nodes then sit 60 to 75 mV above the
+sinks' Vdsat at every corner. The sinks went to 2 um and the NMOS cascodes to
+1.2 um at the same currents, and the gain at ss_cold rose to 52.9 dB.
+
+int1: 55 dB of OTA1 gain at ss_cold not reached
+-----------------------------------------------
+The kit's sg13_lv NMOS keeps a gds/Id of about 0.35 /V at L 2 um and 0.26 /V
+at L 4 um (10 uA, Vds 0.3 V, ss_cold), and the cascodes' gm/gds stays near 28
+at L 1.2 um. The sinks alone then load each fold node with about 120 uS, and
+the pair adds 55 uS. OTA core runs at ss_cold with an ideal common-mode loop
+gave 52.9 dB for 2 um sinks and 1.2 um cascodes (the design), 53.7 dB with
+3 um sinks, and 54.7 to 55.0 dB only with 2 um cascodes of 8 to 14 um fingers,
+whose gate capacitance puts the fold pole near the loop's crossover. The
+stretch row stays unmet at 52.9 dB.
+
+int1 settle bench: final value taken on the clock edge
+------------------------------------------------------
+The phase ended where p2 had fallen to 90 %, when x1 already moved by 0.25 to
+0.44 mV against a 0.30 mV band, so the figure was the window length. At the
+99 % point it still was: the clock generator's driver lifts p2 by about 15 mV
+just before it pulls it down, and x1 takes 0.3 mV from that moment. The phase
+now ends where p2 first leaves 1 % of the supply after the middle of the
+phase, which is the 99 % point of a clean edge, and the bench prints the
+window length beside the figure.
+
+int1: 0.73 pF output load slowing the settling
+----------------------------------------------
+The load caps on x1 were added to meet a noise budget whose OTA line read
+about three times high, because it referred OTA1's noise through the whole
+phase-2 network. With the noise estimate referred by path they are not
+needed, and without them int1 settles in 16 ns at ss_hot.
