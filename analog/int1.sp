@@ -114,12 +114,14 @@ XMH2 h p1 bot vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMH3 h early vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; turns MG off once the line is down to vdda
 
 * discharge in two steps
-* MB first drops the line from vin+vdda to about vdda through MG. MH3 then opens MG, and only
-* after that MD discharges the line through the cascode MC, so the boost cap keeps its charge and
-* neither plate is dragged below ground. MC's gate sits at vdda, so its drain-gate and drain-source
-* stay within 0.9 V and 1.45 V while the line is boosted. Its drain junction then sees the whole
-* 2.2 V, but MC carries no current in p1.
-XMC boost vdda mid vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, mid stays below vdda
+* MB first drops the line from its boosted level to about vdda through MG. MH3 then opens MG, and
+* only after that MD discharges the line through the cascode MC, so the boost cap keeps its charge
+* and neither plate is dragged below ground. MC's gate sits at vdda, which keeps its drain-gate and
+* drain-source voltages in bounds while the line is boosted. MC sits in an isolated p-well tied to
+* mid, because a substrate p-well would put the whole line (1.88 V at ff_cold with +FS) across its
+* drain junction.
+XMC boost vdda mid mid sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, mid stays below vdda
+XISO mid vdda vssa isolbox w=5u l=5u ; MC's p-well on mid, its n-ring on vdda
 XMD mid late vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; final discharge to ground
 
 * delays for MH3 and the second step
@@ -129,7 +131,7 @@ XMD3 late early vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 XMD4 late early vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow rise, MD waits for MG to open
 
 * The input switches and MI, MH1 have their gates on the boosted line. Their channels are
-* inverted whenever the line is high, so the oxide sees vdda, not the 2.2 V to the bulk.
+* inverted whenever the line is high, so the oxide sees about 0.75 vdda, not the 1.9 V to the bulk.
 
 XCW1 boost vssa cparasitic c=20f
 XCW2 top vssa cparasitic c=5f
