@@ -96,7 +96,7 @@ xcmfb outp outn cmfb vcm vbn p1 p1b p2 p2b vdda vssa ota1cmfb
 .subckt bootstrap vin boost p1 p1b vdda vssa
 
 * boost cap, charged to vdda in p2 and stacked on vin in p1
-XCB top bot cap_cmim w=18.2u l=18.2u ; 500 fF, 3x the gate line, boosts by 0.75 vdda
+XCB top bot cap_cmim w=18.71u l=18.71u ; 525 fF, about 3x the gate line, boosts it by 0.75 to 0.84 vdda
 
 * recharge in p2
 * The n-wells of MT and MG sit on the boosted top node, so no junction of theirs sees more than vin.
