@@ -5,7 +5,7 @@ VIN_FS ?= 0.5
 CORNER ?= tt
 ROOT := $(CURDIR)
 
-.PHONY: all setup cosim logic dc test clean
+.PHONY: all setup cosim logic dc test clean crossed
 
 all: cosim
 
@@ -33,6 +33,16 @@ test: setup
 	signoff run signoff/firsigma.toml
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
+
+# every block's short bench at the crossed corners, outside CI; results in build/crossed
+CROSSED_CORNERS := sf_cold sf_hot fs_cold fs_hot ff_hot_low ss_cold_high ss_cold_bcs ff_cold_wcs
+CROSSED_BENCHES := int1_ac int2_ac comp_offset switch_ron int1_settle
+crossed:
+	mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	  signoff sim benches/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1; \
+	  tail -n 2 build/crossed/$$bench.$$corner.log | head -n 1; \
+	done; done | tee build/crossed/summary.txt
 
 clean:
 	rm -rf build
