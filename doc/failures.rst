@@ -198,3 +198,36 @@ inputs. The cause is not found yet. The first suspects are the half-tail
 replica added to OTA1's bias, whose pair fingers sit on the summing nodes, and
 the overdrive of the NMOS summing-node switches at 1.08 V. The row is on the
 pending list.
+
+int1: bootstrap over the 1.6 V device limit
+-------------------------------------------
+The first run of the ``soa`` testbench at ff_cold with +1 FS found the
+discharge cascode MC at 1.88 V from drain to bulk, because its drain sits on the
+boosted line while it is off and its bulk was the substrate. MC now sits in an
+isolated p-well tied to its source, and the worst voltage of int1 fell to
+1.54 V. The same run showed the gate line 1.87 V above the substrate on the
+input switches, MI and MH1. A boost low enough to avoid that leaves the switches
+about 0.7 V of gate drive at +FS against a threshold of 0.61 V at ss_cold, so
+the boost stays, and the check leaves out their gate to bulk voltage only while
+the channel is inverted (see Device voltages, One exemption).
+
+int1: gate drive lost to MC's isolated well
+-------------------------------------------
+With MC's well on its source, the node between MC and MD charges from the line
+at the start of each phase 1 to a higher level than before and into the well's
+own capacitance. At +FS the line came out 7 mV lower at ss_cold and 13 mV lower
+at ff_cold, and the bottom plate's error at the end of phase 1 grew by 0.07 mV
+at ss_cold. The boost capacitor went from 500 to 525 fF, which gives 0.854 V of
+drive at ss_cold (0.850 V before the change) and 0.985 V at ff_cold (0.982 V).
+
+int2 and clockgen: over 1.6 V in the running loop
+-------------------------------------------------
+The ``soa`` runs at ff_cold print int2 and the clock generator beside the
+checked blocks. With +1.5 FS the loop is overloaded, and a phase 2 kicks the
+top plate of Cs2 about 0.33 V below ground, so the summing switch XSSP sees
+1.65 V from gate to drain, and int2's CMFB refresh plate reaches 1.65 V, putting
+as much across XSOPN and XSVPN. The CMFB plate reached 1.62 V at +1 FS as well in
+a run of 30 clocks, though not within the 24 clocks of the testbench. In every
+run the series PMOS of both NOR gates in the clock generator sees 1.61 V from
+gate to bulk within 2 ns of a CLK edge. Neither block is in the
+``device_voltage`` row, and neither is fixed yet.
