@@ -4,7 +4,7 @@ Device voltages
 The PDK's sg13_lv model file sets 1.6 V as the limit of each of VGS, VGD, VGB,
 VDS, VDB and VSB. At 1.32 V of supply most devices are far from it, but the
 bootstrapped input switches of int1 are not: their gate line sits at the input
-plus about 0.73 VDDA while the switch is on, which is 1.87 V at ff_cold with
+plus 0.75 to 0.84 VDDA while the switch is on, which is 1.88 V at ff_cold with
 +FS and more when the input goes beyond full scale.
 
 The check
@@ -54,26 +54,33 @@ one.
 Why the boost stays
 -------------------
 
-A boost that keeps the line within 1.6 V of ground would have to fall to
-about 0.7 V of gate drive at +FS, since the line is already 1.69 V there at
-1.08 V of supply. The switch's threshold with its body 0.9 V below the source
-is 0.61 V at ss_cold, so that switch would barely conduct at the top of the
-input range, and not at all beyond it. The full boost is kept and the gate to
-bulk voltage is exempt as described above.
+A boost that keeps the line within 1.6 V of ground would leave at most 0.7 V of
+gate drive at +FS (0.9 V of input), where the line is 1.75 V even at ss_cold
+and 1.08 V of supply. The switch's threshold with its body 1 V below the
+source is 0.61 V at ss_cold, so that switch would barely conduct at the top of
+the input range, and not at all beyond it. The full boost is kept and the gate
+to bulk voltage is exempt as described above.
 
 The discharge cascode MC cannot be handled that way, because its drain junction
 sees the line while MC is off. MC now sits in an isolated p-well (the PDK's
 isolbox) tied to its source, the node between MC and MD, whose n-ring is on
-VDDA. Its drain junction then sees the line less that node, about 1 V instead of
-1.88 V. The p-well to n-ring junction is reverse biased by VDDA less that node,
+VDDA. Its drain junction then sees the line less that node instead of the
+whole 1.88 V, and int1's worst voltage falls to 1.54 V. The p-well to n-ring junction is reverse biased by VDDA less that node,
 and the isolbox's own breakdown is far above the supply. When int1 is drawn, MC
 needs its own isolbox with a p-tap on the node between MC and MD.
+
+That node now charges from the line at the start of each phase 1, to a higher
+level than before and into the well's capacitance, which took 7 mV of gate
+drive at ss_cold. The boost capacitor is 525 fF to give it back, so the input
+switches keep their on-resistance and the bottom plates track the input as
+closely as before.
 
 Results
 -------
 
-Schematic runs with ``signoff sim signoff/firsigma.toml soa --corner ff_cold
---at vin_fs=X``.
+Schematic runs of ``signoff sim signoff/firsigma.toml soa --corner ff_cold
+--at vin_fs=X``. The first row is the design before MC moved into its own well
+and before the boost capacitor grew to 525 fF, run for 30 clocks.
 
 .. list-table::
    :header-rows: 1
@@ -82,14 +89,29 @@ Schematic runs with ``signoff sim signoff/firsigma.toml soa --corner ff_cold
      - max_device_v (V)
      - Worst device and pair
      - exempt_vgb_v (V)
-     - CPU time
+     - CPU time (min)
    * - +1 FS, MC in the substrate
      - 1.880
-     - MC, VDB
+     - MC (p side), VDB
      - 1.880
-     - 11.8 min (30 clocks)
+     - 11.8
    * - +1 FS
-     - 1.543
-     - MT of the p-side bootstrap, VGD, at the end of the supply ramp
-     - 1.867
-     - 10.1 min
+     - 1.544
+     - MT (p side), VGD, at the end of the supply ramp
+     - 1.883
+     - 9.0
+   * - -1 FS
+     - 1.544
+     - MT (n side), VGD, at the end of the supply ramp
+     - 1.883
+     - 9.3
+   * - +1.5 FS
+     - 1.557
+     - input switch of slice 0 (p side), VGB, on a rising edge of the line
+     - 2.021
+     - 9.6
+
+The row holds at every input, and the threshold measured at ff_cold is
+0.511 V. int2 and the clock generator go past 1.6 V in the same runs (1.65 V
+and 1.61 V at +1.5 FS); they are not in the row, and the failure notes give the
+devices.
