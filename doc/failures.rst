@@ -231,3 +231,12 @@ a run of 30 clocks, though not within the 24 clocks of the testbench. In every
 run the series PMOS of both NOR gates in the clock generator sees 1.61 V from
 gate to bulk within 2 ns of a CLK edge. Neither block is in the
 ``device_voltage`` row, and neither is fixed yet.
+
+Crossed corners: int1_settle over 20 ns at every crossing
+---------------------------------------------------------
+At the eight crossed corners ``int1_settle`` gives 22.0 to 22.8 ns, at
+ff_hot_low as well as at the slow crossings. The testbench takes its final
+value where phase 2 has fallen to 90 %, after the switches have begun to
+inject charge, so the figure follows the phase-2 window. The fix is in the
+testbench (the final value before the edge), and the crossed runs are to be
+repeated with ``make crossed`` once it is in.
