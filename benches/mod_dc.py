@@ -12,7 +12,7 @@ from firsigma import decode  # noqa: E402
 from firsigma.bench import ROOT, BenchError, main_guard, run, run_dir  # noqa: E402
 
 CLOCK_PERIOD = 50e-9
-CLOCKS = 200
+CLOCKS = 160
 RAMP = 200e-9
 RESET_RELEASE = 300e-9
 SAMPLE_DELAY = 20e-9        # after each CLK rise: latch holds the last decision, p1 settled
