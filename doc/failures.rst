@@ -238,3 +238,15 @@ The load caps on x1 were added to meet a noise budget whose OTA line read
 about three times high, because it referred OTA1's noise through the whole
 phase-2 network. With the noise estimate referred by path they are not
 needed, and without them int1 settles in 16 ns at ss_hot.
+
+Noise estimate: currents and OTA noise referred through the wrong path
+----------------------------------------------------------------------
+The held-phase noise deck drove the input through the sampling caps as
+continuous-time capacitors, so a current on a summing node was referred to
+the input as i/(2 pi f Cs), which rises as 1/f^2 towards the bottom of the
+sweep, where the switched-capacitor circuit refers it as i/(Cs fs). OTA1's
+noise went through (Cs + Cint + Cp)/Cs, and the 4kT/(C OSR) term already held
+the phase-2 switch noise that the .noise counted again. The estimate read 1.5
+to 2.5 times high. It now sorts ngspice's noise sources by kind and refers
+each by its own path, as the noise document describes, and a clocked
+transient with seeded sources checks the referral.

@@ -193,3 +193,18 @@ def settle(work, common, vdd, phase):
         return held
     raise BenchError(f"held operating point in {phase} did not reach the settled common mode")
 
+
+def unit_caps(work, vdd, held):
+    """Capacitance of one side's eight unit caps, from vrefp driving them all in p2."""
+    common = common_deck("int1", "p2", vdd, sel="vdda vdda vdda vdda vdda vdda vdda vdda")
+    deck = work / "unit_caps.sp"
+    deck.write_text("* unit caps seen from vrefp, clocks held in p2\n" + common + "\n" + clocks(vdd, "p2") + "\n"
+                    + held_sources(held) + ".control\nset num_threads=1\nop\n"
+                    "alter @vrefp_source[acmag] = 1\nac lin 1 1meg 1meg\n"
+                    "let unit_caps_f = abs(imag(i(vrefp_meter) / v(vrefp))) / (2 * pi * 1e6)\n"
+                    "print unit_caps_f\n.endc\n.end\n")
+    log = run(["ngspice", "-b", deck.name], work, "unit_caps.log")
+    lines = [line for line in log.splitlines() if line.strip().startswith("unit_caps_f =")]
+    if not lines:
+        raise BenchError("the sampling capacitance was not printed")
+    return float(lines[-1].split("=")[1])
