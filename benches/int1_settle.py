@@ -4,8 +4,8 @@
 u = 0 and all eight elements flip between the two references every clock, so
 x1 steps by 0.3 V differential in each phase 2, up and down in turn. The time
 counts from the rise of p2, when the reference switches close, and the settled
-value is taken where p2 has fallen to 99 % of the supply, before the switches
-begin to open.
+value is taken where p2 first leaves 1 % of the supply at the end of the
+phase, before the switches begin to open.
 """
 import sys
 from pathlib import Path
