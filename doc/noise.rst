@@ -58,3 +58,40 @@ the p-side summing node (20 pA/sqrt(Hz)). The steps of x1 late in each phase 1,
 divided by k1 = 0.5, are the input-referred sequence, and its in-band power
 comes from the periodogram of 640 clocks. The estimate is worked out for the
 same source by the same paths, from AC runs with the clocks held.
+For these sources the estimate gives 1092 uVrms (the OTA source, all of it in
+the sampled part) and 778 uVrms (the summing-node current, all of it in band)
+at tt. Each transient of 640 clocks ran for more than an hour without
+finishing, so no transient figure is recorded yet and the check is open.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 125 C
+     - kT/C
+     - sampled OTA
+     - flicker
+     - current
+     - total (uVrms)
+   * - tt
+     - 36.8
+     - 32.0
+     - 21.0
+     - 2.8
+     - 53.2
+   * - ss_hot, ss_cold
+     - 35.2
+     - 32.4
+     - 21.7
+     - 2.8
+     - 52.6
+   * - ff_cold
+     - 38.6
+     - 32.6
+     - 20.3
+     - 3.1
+     - 54.5
+
+These are schematic estimates from ``signoff sim signoff/firsigma.toml noise``.
