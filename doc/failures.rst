@@ -280,3 +280,15 @@ value where phase 2 has fallen to 90 %, after the switches have begun to
 inject charge, so the figure follows the phase-2 window. The fix is in the
 testbench (the final value before the edge), and the crossed runs are to be
 repeated with ``make crossed`` once it is in.
+
+Noise estimate: currents and OTA noise referred through the wrong path
+----------------------------------------------------------------------
+The held-phase noise deck drove the input through the sampling caps as
+continuous-time capacitors, so a current on a summing node was referred to
+the input as i/(2 pi f Cs), which rises as 1/f^2 towards the bottom of the
+sweep, where the switched-capacitor circuit refers it as i/(Cs fs). OTA1's
+noise went through (Cs + Cint + Cp)/Cs, and the 4kT/(C OSR) term already held
+the phase-2 switch noise that the .noise counted again. The estimate read 1.5
+to 2.5 times high. It now sorts ngspice's noise sources by kind and refers
+each by its own path, as the noise document describes, and a clocked
+transient with seeded sources checks the referral.
