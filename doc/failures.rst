@@ -194,10 +194,59 @@ start-up with x2 at its negative rail and the code stuck at -4. A short rerun
 with int1's inner nodes saved shows the input and reference plates switching
 as they should and OTA1 balanced, yet x1 does not move, so int1 stops
 integrating. The same corners convert 0 and +0.5 FS, and tt converts all three
-inputs. The cause is not found yet. The first suspects are the half-tail
-replica added to OTA1's bias, whose pair fingers sit on the summing nodes, and
-the overdrive of the NMOS summing-node switches at 1.08 V. The row is on the
-pending list.
+inputs. A later run at ss_cold with every select, thermometer and bottom-plate
+line saved found the cause in the scrambler's path, not in int1 (see the next
+entry). The row is on the pending list.
+
+Scrambler path: output events lost in d_cosim
+---------------------------------------------
+In the run above the thermometer fell from six ones to none at 326.2 ns, its
+eight lines crossing the bridge threshold within 0.2 ns of each other. The
+scrambler's outputs went from 10111101 to 00110000 and then never changed,
+although a butterfly cannot map no ones to two. The thermometer-to-select path
+is combinational, so d_cosim saw eight input events inside its 2 ns delay and
+lost some of the output events. The DAC then delivered -2 LSB, equal to the
+input, so u - d was zero, x1 froze and x2 ran into its rail. A small deck that
+replayed the same waveforms into the same library lost nothing, so the loss
+depends on the whole run.
+
+The fix registers the thermometer code in the scrambler on a logic clock that
+follows the decision, so the outputs change once a clock from one clock event.
+That needs the decision well before p1 ends, so the strobe moves into the
+middle of p1, and each DAC slice gets a latch that is transparent in p1 and
+holds its select bit through p2, so that the whole 5 ns logic path fits. The
+logic bench passes with the registered code (no failures, no unknown outputs
+after reset, and a new count of select glitches, 58295 for the combinational
+path). The transistor side is not in the circuit yet, because no whole run of
+it has finished (see the next two entries), so mod_function stays pending.
+
+Early strobe: timestep too small near the strobe
+------------------------------------------------
+Every whole run with the strobe taken from an RC line on CLK's rising edge
+(nine runs at tt, ss_hot, ss_cold and ff_cold) stopped with "timestep too
+small" at 0.62 to 3.66 us, each within 2 ns before the strobe. The loop
+converted correctly until then, with the right count of selected elements in
+every phase 2 that was checked. The first line also slowed CLK's falling edge
+with a time constant longer than half a clock, so it never settled and the
+strobe fell in the middle of p2. A PMOS that snapped the line once its
+inverter tripped made the runs stop earlier, and gear integration did not
+help. The same deck with a sharp strobe edge at the same time ran past the
+failure point, so the slow line read by an inverter was the cause. A strobe
+from a chain of loaded minimum inverters and a NOR gate with CLK, whose edges
+are all sharp, ran 21 clocks at tt without stopping, but was not run whole.
+
+Early strobe: a run about twice as long
+---------------------------------------
+With the strobe, the logic clock and the select edges in the middle of p1,
+each clock has two more clusters of timepoints. Over the first 16 clocks at
+ss_cold the RC-strobe circuit took 287 s of CPU against 221 s before the
+change (5115 accepted and 2180 rejected timepoints against 4598 and 1865), and
+the gate-chain strobe took 500 s for 21 clocks at tt. Sixteen whole runs at
+that rate would not fit CI's time on 8 cores, so the strobe's edges and the
+run's step control need work before the fix can go in. A static select latch
+also needs a nodeset in the held-phase decks, whose operating point otherwise
+finds it metastable (0.62 V at tt) with both reference switches of a slice
+half on.
 
 int1: OTA1 bias moving with the corner
 --------------------------------------
