@@ -122,3 +122,178 @@ the finding, or the part that will carry it where that part is not built yet
        that phase's load.
      - ``int2_ac`` with the project rows ``pm_int2_dm_p1`` and
        ``pm_int2_cm_p1``.
+
+The circuit as built
+--------------------
+
+The first circuit on transistors was reviewed against the plan by reading
+the netlists and benches and by the runs that each row names. The plan's
+revision for C1 to C5 was then reviewed by reading alone, which gave P1 to
+P5. The fix column says what is in the circuit or bench now, and where a fix
+is not in yet, what was tried and which pending row holds it open. Figures
+are from the schematic, in ``signoff sim`` runs of 2026-12-20 unless a row
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - serious
+     - At ss_hot and ss_cold with -0.5 FS the loop locked at code -4. The
+       eight thermometer lines fell within 0.2 ns, d_cosim lost output
+       events, and the scrambler's outputs stuck at two ones while the
+       thermometer read zero, so the DAC matched the input and x2 ran
+       into its rail. During the supply ramp OTA1's pair was also cut off
+       for about six clocks.
+     - The scrambler will register the thermometer code on a logic clock after
+       the decision, and RST_N will hold the summing nodes at VCMI and short
+       each integrator's outputs. Both were built and converted in partial
+       runs, but no whole run finished, so neither is in the circuit yet
+       (see the failure notes on the scrambler path and the early strobe).
+     - Pending rows ``mod_function``, ``integrator_reset`` and
+       ``scrambler_timing``.
+   * - C2
+     - serious
+     - -0.5, 0 and +0.5 FS are exact DAC levels, so a loop with both
+       integrators dead still decodes them without error.
+     - Project row ``mod_offgrid`` at -0.4375 FS, a quarter LSB off a level,
+       at every corner with the same 0.5 % FS limit.
+     - ``mod_dc`` (``mod_offgrid``).
+   * - C3
+     - serious
+     - The scrambler path was an ideal 2 ns delay against the 5 ns the
+       specification allows, and at ss_cold SEL settled only 2 ns before
+       p2 rose.
+     - The logic bridge now switches at the logic supply's thresholds. The
+       5 ns path, the earlier strobe and the select latch in each DAC slice
+       wait for the C1 fix.
+     - Pending row ``scrambler_timing``.
+   * - C4
+     - serious
+     - The noise estimate read 1.5 to 2.5 times high, because the held
+       phase deck referred summing-node current noise through the
+       sampling capacitors as a continuous-time capacitor and OTA noise
+       through (Cs + Cint + Cp)/Cs.
+     - The estimate sorts ngspice's noise sources by kind and refers each by
+       its own path: kT/C of the sampling, OTA1's thermal noise as its
+       sampled variance on the summing nodes with gain 1 over OSR, and
+       in-band flicker and current noise with each side's sampling caps
+       replaced by 1/(Cs fs). 52.6 to 54.5 uVrms at 125 C over the corners.
+     - ``noise`` (row ``noise``); ``test_noisesum`` with worked answers.
+       The transient check with seeded sources (``make noise-check``) has
+       not finished a run, pending row ``noise_check``.
+   * - C5
+     - moderate
+     - int1_settle took its final value after p2 had begun to fall, so its
+       figure was the window length.
+     - The phase now ends where p2 first leaves 1 % of the supply, and the
+       window is printed beside the figure. Without the x1 load caps (see P3)
+       int1 settles in 16.1 ns at ss_hot and 16.9 ns at ss_cold.
+     - ``int1_settle`` (``settle_int1``); ``test_settle`` with a kick at the
+       end of the phase.
+   * - C6
+     - moderate
+     - int1's loops were opened in phase 2 only, while in phase 1 Cs2 and
+       the adders load x1 and the feedback factor rises from about 0.61 to
+       0.88.
+     - int1's loops are also held in phase 1, with Cs2 and the adders on x1,
+       and two project rows hold them to 60 degrees. 68.1 to 72.2 degrees
+       differential and 93.5 to 102.0 common mode.
+     - ``int1_ac`` (``pm_int1_dm_p1``, ``pm_int1_cm_p1``).
+   * - C7
+     - moderate
+     - OTA1's mirrors copied a diode of another length and its cascode
+       biases came from weak diodes, so at ss_cold the currents were 8 %
+       low and the gain 50.4 dB.
+     - Every PMOS source is a whole number of the reference diode's 9.3/0.8 um
+       finger, the cascode biases come from replicas, the sinks are 2 um and
+       the NMOS cascodes 1.2 um. Gain in place 49.1 to 53.7 dB, 52.9 dB at
+       ss_cold; longer cascodes reach 55 dB only by moving the fold pole near
+       crossover.
+     - ``int1_ac`` (``ota1_gain``, a stretch row, still missed).
+   * - C8
+     - moderate
+     - The bootstrapped line reaches about 1.89 V at ff_cold with +FS,
+       beyond the 1.6 V that the PDK's sg13_lv model file gives for every
+       terminal pair, and no check covered device voltages.
+     - A voltage check of all 537 MOS of int1 and the quantizer in the
+       running loop at ff_cold at -1, +1 and +1.5 FS, with a project row at
+       1.6 V. MC sits in an isolated p-well on its source, and the boost
+       capacitor grew to 525 fF to keep the switches' drive. Worst 1.557 V.
+     - ``soa`` (``device_voltage``) and ``test_soa``; the remaining
+       exception and the blocks outside the check are pending rows
+       ``int1_soa``, ``int2_soa`` and ``clockgen_soa``.
+   * - C9
+     - minor
+     - The datasheet said that only VDDA counts in power, while the bench
+       added the references, VCM and IBIAS, and the IBIAS term's sign was
+       not stated.
+     - Power is the mean power delivered into the IP at VDDA, VREFP, VREFN,
+       VCM and IBIAS, each reading turned into power with the same sign. The
+       IBIAS pin drives 10 uA out of the IP into the bench's sink, so its term
+       is negative (a few microwatts). The datasheet now says so.
+     - ``mod_dc`` (``power``); ``test_decode`` holds the sign of a source
+       that absorbs.
+   * - C10
+     - minor
+     - The noise test pinned the formulas it tested, no settling case had
+       a kick at the end of the phase, and the loop-gain code's
+       differential and common-mode combination had no case.
+     - ``test_noisesum`` works its answers out apart from the code,
+       ``test_settle`` has a kick at the end of the phase, and
+       ``test_loopgain`` has a case for the differential and common-mode
+       combination.
+     - pytest in CI.
+   * - P1
+     - serious
+     - With SEL latched at the end of p1 the slack was 2 ns at tt, and a
+       strobe delay of rppd and cap_cmim runs about 1.21 times longer at
+       the slow corners, so SEL would arrive after the latch had closed.
+     - Not in yet: the strobe is to be set by its latest corner with the
+       select latch closing at the end of p1. The clock generator alone gave
+       a strobe at 10.1 ns (tt), 18.6 ns (ss_cold) and 5.8 ns (ff_cold) and
+       about 3 ns of slack at ss_cold.
+     - Pending row ``scrambler_timing``.
+   * - P2
+     - serious
+     - The bootstrapped line is vin + 0.735 VDDA (1.87 V at ff_cold, 1.69 V
+       at 1.08 V), and lowering the boost leaves the switch with about
+       0.7 V of VGS against a 0.65 to 0.7 V threshold.
+     - The full boost stays, because a line held under 1.6 V leaves too
+       little drive. VGB of the input switches, MI and MH1 is left out of the
+       check only while VGS and VGD both exceed the threshold measured at the
+       corner, because the inverted channel then shields the oxide.
+     - ``soa`` and ``test_soa``, which shows that every other excess is
+       flagged; pending row ``int1_soa`` states the exception.
+   * - P3
+     - serious
+     - OTA1's thermal noise is sampled, so integrating the resistor-fed
+       .noise to 625 kHz misses it and integrating over the closed-loop
+       band overstates it. The plan's OTA1 budget line read about three
+       times high.
+     - Each kind of noise takes its own path (see C4). OTA1's sampled part is
+       32 uV, so the 0.73 pF added to x1 for noise is removed.
+     - ``noise``, ``int1_settle``.
+   * - P4
+     - moderate
+     - Sixteen mod_dc runs of 31 to 40 CPU minutes take two waves on 8
+       cores, 70 to 90 minutes before the other benches.
+     - mod_dc runs 160 clocks instead of 200. The other benches stay short,
+       and the soa runs take about 9 minutes each. No step-control lever was
+       adopted.
+     - CI's wall and CPU time, printed by ``.ci/run``.
+   * - P5
+     - moderate
+     - Holding only the summing nodes at VCMI in reset leaves both OTAs
+       open loop, so an OTA1 offset near 0.8 mV puts x1 0.17 to 0.29 V off
+       at release.
+     - Not in yet: the output shorts and summing-node holds were built with
+       the C1 fix and recovered in partial runs with an OTA1 offset and with
+       RST_N released before the clock, but neither run finished.
+     - Pending row ``integrator_reset``.
