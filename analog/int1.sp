@@ -105,7 +105,7 @@ xcmfb outp outn cmfb vcm vbn p1 p1b p2 p2b vdda vssa ota1cmfb
 .subckt bootstrap vin boost p1 p1b vdda vssa
 
 * boost cap, charged to vdda in p2 and stacked on vin in p1
-XCB top bot cap_cmim w=18.71u l=18.71u ; 525 fF, about 3x the gate line, boosts it by 0.75 to 0.84 vdda
+XCB top bot cap_cmim w=18.2u l=18.2u ; 500 fF, about 3x the gate line, boosts it by about 0.75 vdda
 
 * recharge in p2
 * The n-wells of MT and MG sit on the boosted top node, so no junction of theirs sees more than vin.
@@ -126,11 +126,9 @@ XMH3 h early vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 * MB first drops the line from its boosted level to about vdda through MG. MH3 then opens MG, and
 * only after that MD discharges the line through the cascode MC, so the boost cap keeps its charge
 * and neither plate is dragged below ground. MC's gate sits at vdda, which keeps its drain-gate and
-* drain-source voltages in bounds while the line is boosted. MC sits in an isolated p-well tied to
-* mid, because a substrate p-well would put the whole line (1.88 V at ff_cold with +FS) across its
-* drain junction.
-XMC boost vdda mid mid sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, mid stays below vdda
-XISO mid vdda vssa isolbox w=5u l=5u ; MC's p-well on mid, its n-ring on vdda
+* drain-source voltages in bounds while the line is boosted. Its drain junction still sees the whole
+* line (1.88 V at ff_cold with +FS) while MC carries no current.
+XMC boost vdda mid vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, mid stays below vdda
 XMD mid late vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; final discharge to ground
 
 * delays for MH3 and the second step

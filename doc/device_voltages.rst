@@ -62,25 +62,21 @@ the input range, and not at all beyond it. The full boost is kept and the gate
 to bulk voltage is exempt as described above.
 
 The discharge cascode MC cannot be handled that way, because its drain junction
-sees the line while MC is off. MC now sits in an isolated p-well (the PDK's
-isolbox) tied to its source, the node between MC and MD, whose n-ring is on
-VDDA. Its drain junction then sees the line less that node instead of the
-whole 1.88 V, and int1's worst voltage falls to 1.54 V. The p-well to n-ring junction is reverse biased by VDDA less that node,
-and the isolbox's own breakdown is far above the supply. When int1 is drawn, MC
-needs its own isolbox with a p-tap on the node between MC and MD.
-
-That node now charges from the line at the start of each phase 1, to a higher
-level than before and into the well's capacitance, which took 7 mV of gate
-drive at ss_cold. The boost capacitor is 525 fF to give it back, so the input
-switches keep their on-resistance and the bottom plates track the input as
-closely as before.
+sees the line while MC is off, 1.88 V at ff_cold with +FS. An isolated p-well
+(the PDK's isolbox) tied to MC's source, the node between MC and MD, with its
+n-ring on VDDA, brought that junction within 1.6 V and int1's worst voltage to
+1.54 V, with a 525 fF boost capacitor to give back the drive that the well's
+capacitance took. The whole modulator at ss_cold then stopped with "timestep
+too small" in the isolbox model's inner diode, so MC is back in the substrate
+and the row stays open until a fix without the isolbox is found.
 
 Results
 -------
 
 Schematic runs of ``signoff sim signoff/firsigma.toml soa --corner ff_cold
---at vin_fs=X``. The first row is the design before MC moved into its own well
-and before the boost capacitor grew to 525 fF, run for 30 clocks.
+--at vin_fs=X`` on 2026-12-20. The first row is the bootstrap as it is in the
+circuit, with MC in the substrate, run for 30 clocks. The other three are the
+isolbox version with the 525 fF boost capacitor, which is not in the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +107,8 @@ and before the boost capacitor grew to 525 fF, run for 30 clocks.
      - 2.021
      - 9.6
 
-The row holds at every input, and the threshold measured at ff_cold is
+The isolbox version met the row at every input, and the circuit as it is
+misses it on MC's drain junction. The threshold measured at ff_cold is
 0.511 V. int2 and the clock generator go past 1.6 V in the same runs (1.65 V
 and 1.61 V at +1.5 FS); they are not in the row, and the failure notes give the
 devices.

@@ -292,9 +292,9 @@ int1: bootstrap over the 1.6 V device limit
 -------------------------------------------
 The first run of the ``soa`` testbench at ff_cold with +1 FS found the
 discharge cascode MC at 1.88 V from drain to bulk, because its drain sits on the
-boosted line while it is off and its bulk was the substrate. MC now sits in an
-isolated p-well tied to its source, and the worst voltage of int1 fell to
-1.54 V. The same run showed the gate line 1.87 V above the substrate on the
+boosted line while it is off and its bulk is the substrate. An isolated p-well
+tied to its source brought the worst voltage of int1 to 1.54 V, but it is not in
+the circuit (see the next two entries). The same run showed the gate line 1.87 V above the substrate on the
 input switches, MI and MH1. A boost low enough to avoid that leaves the switches
 about 0.7 V of gate drive at +FS against a threshold of 0.61 V at ss_cold, so
 the boost stays, and the check leaves out their gate to bulk voltage only while
@@ -306,8 +306,18 @@ With MC's well on its source, the node between MC and MD charges from the line
 at the start of each phase 1 to a higher level than before and into the well's
 own capacitance. At +FS the line came out 7 mV lower at ss_cold and 13 mV lower
 at ff_cold, and the bottom plate's error at the end of phase 1 grew by 0.07 mV
-at ss_cold. The boost capacitor went from 500 to 525 fF, which gives 0.854 V of
-drive at ss_cold (0.850 V before the change) and 0.985 V at ff_cold (0.982 V).
+at ss_cold. A boost capacitor of 525 fF instead of 500 fF gave the drive back
+(0.854 V at ss_cold against 0.850 V, 0.985 V at ff_cold against 0.982 V).
+
+Whole modulator: timestep too small in the isolated well's diode
+----------------------------------------------------------------
+With MC in the isolated well, mod_dc at ss_cold with 0 FS stopped at 1.38 us
+with "timestep too small", and ngspice named the inner diode of the PDK's
+isolbox model (p-well to n-ring) as the trouble. The soa runs at ff_cold and the
+short drive decks had been too short to meet it. MC is back in the substrate
+with the 500 fF boost capacitor, so its drain junction again sees 1.88 V at
+ff_cold with +FS and the device_voltage row is open. A fix that keeps the
+junction within 1.6 V without the isolbox is still to be found.
 
 int2 and clockgen: over 1.6 V in the running loop
 -------------------------------------------------
