@@ -67,7 +67,12 @@ like this::
 Results
 -------
 
-Every figure is from the schematic. The table gives each figure's worst value
+Every figure is from the schematic, in runs of 2026-12-20 on the circuit as it
+was before OTA1's rework (the earlier mirrors and biases, and the x1 load caps)
+and before the settling testbench took its final value ahead of the phase-2
+edge, so int1's rows and the settling row describe that earlier circuit. They
+are to be repeated with ``make crossed`` on the circuit as it is now. The table
+gives each figure's worst value
 over the eight corners, held to the limit of the row that judges it at the
 locked corners. ``int1_settle`` covers the clock generator, the bias block and
 the DAC path, because it runs them from a supply ramp with int2 and the
@@ -148,6 +153,7 @@ and it does so at ff_hot_low as well, where the devices are fast. The testbench
 takes its final value where phase 2 has fallen to 90 %, after the switches have
 begun to inject charge, so the figure is close to the length of the phase-2
 window and says little about the corner. The same figure is on the pending
-list at ss_hot and ss_cold. Once the testbench takes its final value before the
-edge, ``make crossed`` repeats these runs.
+list at ss_hot and ss_cold at the time. The testbench now takes its final value
+before the edge, and gives 16.1 ns at ss_hot and 16.9 ns at ss_cold on the
+reworked OTA1, but the crossed corners have not been rerun with it.
 

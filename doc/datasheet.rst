@@ -54,13 +54,14 @@ Pins
      - 20 MHz, 50 % duty
    * - VDDA, VSSA
      - supply
-     - 1.08 to 1.32 V analog supply, the only supply counted in power
+     - 1.08 to 1.32 V analog supply
    * - VDDD, VSSD
      - supply
      - logic supply
    * - RST_N
      - in
-     - scrambler reset, active low
+     - scrambler reset, active low (it also reaches both integrators, where
+       nothing acts on it yet)
    * - T[7:0]
      - out
      - comparator thermometer code (the raw code is its count minus 4)
@@ -75,9 +76,9 @@ Blocks
      - Contents
    * - int1
      - OTA1 (folded cascode, PMOS input, switched-capacitor CMFB), 8 unit caps
-       of 125 fF per side, Cint1 of 2 pF per side in two halves, 0.73 pF of
-       load per side for noise, top-plate and reference switches, DAC drivers,
-       and one bootstrap circuit per side shared by its eight input switches
+       of 125 fF per side, Cint1 of 2 pF per side in two halves, top-plate
+       and reference switches, DAC drivers, and one bootstrap circuit per side
+       shared by its eight input switches
    * - int2
      - OTA2 (folded cascode, PMOS input, switched-capacitor CMFB), Cs2 of
        0.5 pF and Cint2 of 0.25 pF per side, long-channel transmission gates
@@ -98,60 +99,70 @@ Blocks
 Results
 -------
 
-All figures are from the schematic with estimated wire loads. The block
-figures come from ``signoff sim`` runs of the named bench on 2026-12-19; the
-whole-modulator figures come from the ``signoff run`` of the CI run of the same
-commit. Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V,
--40 C), ff_cold (1.32 V, -40 C).
+All figures are from the schematic with estimated wire loads, from the
+clean-clone CI run of ``signoff run`` on 2026-12-20 unless a paragraph names
+another run. Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold
+(1.08 V, -40 C), ff_cold (1.32 V, -40 C).
 
 Whole modulator (mod_dc)
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each run converts a DC input for 200 clocks from a supply ramp, with the
+Each run converts a DC input for 160 clocks from a supply ramp, with the
 scrambler in the loop, and decodes the sinc2-weighted mean of 128 codes that
 start 8 clocks after the measured start-up. The error is in percent of full
-scale (0.6 V differential).
+scale (0.6 V differential). -0.4375 FS lies a quarter LSB off a DAC level, so
+a loop whose integrators had stopped could not decode it exactly.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - error at -0.5 / 0 / +0.5 FS (% FS)
+     - error at -0.4375 FS (% FS)
      - start-up (us)
      - analog power (mW)
    * - tt
-     - 0.078 / 0.006 / 0.084
-     - 0.47
-     - 1.61
+     - 0.078 / 0.006 / 0.078
+     - 0.066
+     - 0.67
+     - 1.62
    * - ss_hot
-     - 50 (locked at code -4) / 0.000 / 0.060
-     - 0.52
-     - 1.33 to 1.36
+     - 0.060 / 0.000 / 0.060
+     - 0.054
+     - 0.77
+     - 1.39
    * - ss_cold
-     - 50 (locked at code -4) / 0.006 / 0.060
-     - 0.57
-     - 1.30 to 1.31
+     - 0.066 / 0.000 / 0.066
+     - 0.054
+     - 0.77
+     - 1.33
    * - ff_cold
-     - 0.108 / 0.000 / no figure (ngspice stopped at 9.6 us, timestep too small)
-     - 0.42
-     - 1.92
+     - no figure / 0.000 / 0.108
+     - 0.090
+     - 0.67
+     - 1.90
 
-At both slow corners the loop locks at code -4 for an input of -0.5 FS: the
-input and reference plates of int1 switch as they should, but int1 stops
-integrating once int2's output has reached its rail. At ff_cold the +0.5 FS
-run stopped at 9.6 us on a timestep too small. Both are open (see the pending
-list). The comparator offsets in the next table at corners other than tt come
-from separate ``signoff sim`` runs, since the sign-off run draws mismatch at tt
-only. Power is the mean over the decoded window of the analog supply
-and the reference, VCM and bias pins; the logic supply is not counted.
+At ff_cold the -0.5 FS run stopped at 2.0 us with "timestep too small", so it
+gave no figure, and the row is on the pending list. The slow corners, which
+had locked at code -4 for -0.5 FS in earlier runs, converted it here. The lock
+came from scrambler output events that d_cosim lost when the eight thermometer
+lines fell together, and the thermometer-to-select path that allows it is
+still combinational, so it can come back; the fix is described in the failure
+notes and is not in the circuit yet.
+
+Power is the mean power delivered into the IP over the decoded window at
+VDDA, VREFP, VREFN, VCM and IBIAS, each pin's reading turned into power with
+the same sign; the logic supply is not counted. The IBIAS pin drives its
+10 uA out of the IP into the bench's current sink, so its term is negative, a
+few microwatts, and the 10 uA itself is paid for at VDDA.
 
 Integrator loops (int1_ac, int2_ac)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The loops are broken at the OTA core outputs with the clocks held, on the
-operating point of a settled transient. int2 is measured in both phases,
-because its feedback factor rises from about 0.3 in phase 2 to about 0.7 in
-phase 1.
+operating point of a settled transient. Both integrators are measured in both
+phases, because in phase 1 int2 and the adders load x1 and Cs2 leaves int2's
+summing node, which raises each feedback factor.
 
 .. list-table::
    :header-rows: 1
@@ -161,16 +172,26 @@ phase 1.
      - ss_hot
      - ss_cold
      - ff_cold
-   * - int1, differential
-     - 86.7
-     - 88.0
-     - 89.9
-     - 85.1
-   * - int1, common mode
-     - 77.5
-     - 80.5
-     - 79.7
-     - 77.9
+   * - int1 phase 2, differential
+     - 74.2
+     - 75.5
+     - 79.1
+     - 72.1
+   * - int1 phase 2, common mode
+     - 83.0
+     - 83.3
+     - 84.4
+     - 83.9
+   * - int1 phase 1, differential
+     - 72.2
+     - 70.8
+     - 68.1
+     - 69.3
+   * - int1 phase 1, common mode
+     - 95.0
+     - 98.0
+     - 102.0
+     - 93.5
    * - int2 phase 2, differential
      - 79.7
      - 83.8
@@ -192,11 +213,13 @@ phase 1.
      - 82.4
      - 84.0
 
-OTA1's DC gain in place is 46.5 to 51.1 dB over the corners (50.5 dB at
-ss_cold against the 55 dB stretch goal).
+OTA1's DC gain in place is 52.0 dB at tt, 49.1 at ss_hot, 52.9 at ss_cold and
+53.7 at ff_cold, short of the 55 dB stretch goal at ss_cold. The PDK's NMOS
+keeps its output conductance high even at 2 um, and longer cascodes reach
+55 dB only by moving the fold pole near the loop's crossover.
 
-Settling, offset, switches
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Settling, offset, switches, device voltages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -210,45 +233,90 @@ Settling, offset, switches
    * - int1 settling to 0.1 % of a full DAC step (ns, int1_settle)
      - 20
      - not run
-     - 21.6
-     - 21.3
+     - 16.1
+     - 16.9
      - not run
    * - comparator offset sigma at its input, 30 samples (mV, comp_offset)
      - 5, target 1.2
      - 1.14
-     - 1.38
-     - 1.14
-     - 1.06
+     - not run
+     - not run
+     - not run
    * - time constants of the slowest mid-rail switch (switch_ron)
      - at least 7
      - 29.1
      - 16.8
      - 10.9
      - 61.6
+   * - largest MOS terminal voltage in int1 and the quantizer (V, soa)
+     - 1.6
+     - not run
+     - not run
+     - not run
+     - 2.018 (missed)
 
-The settling misses by about 1.5 ns because a slow tail with a time constant
-near 10 ns is left after the fast part (0.5 mV at 20 ns), about the 10 ohm and
-1 nF that the references see at the pins. The comparator offset at ss_hot is
-above its design target because the preamplifier's gain falls there.
+The sign-off run draws comparator mismatch at tt only. The voltage check runs
+at ff_cold, the highest supply, at -1, +1 and +1.5 FS, and leaves out the gate
+to bulk voltage of the switches on the boosted lines only while their channel
+is inverted (``doc/device_voltages.rst``).
+
+The settling time counts from the rise of p2 until x1 stays within 0.1 % of
+the step, and the step's final value is taken where p2 first leaves 1 % of the
+supply, before its falling edge injects charge. The window from the rise of p2
+to that point is 21.6 ns at ss_hot and 21.2 ns at ss_cold.
 
 Noise
 ~~~~~
 
-The noise bench estimates the input-referred in-band noise at 125 C as the
-power sum of the input sampling kT/C, the OTA and switch noise left on Cint at
-the end of phase 2, and the in-band part of the same .noise run. ngspice has no
-periodic noise analysis, so the figure is an estimate. In the CI run at 125 C
-it is 139 uVrms at tt (kT/C 37, sampled 91, in band 98 uV), 124 at ss_hot and
-ss_cold and 222 at ff_cold, against the 100 uVrms limit.
+ngspice has no periodic noise analysis, so the input-referred in-band noise is
+an estimate from .noise runs of int1 with its clocks held, plus kT/C. Each kind
+of noise is referred to the input by its own path (``doc/noise.rst``): kT/C of
+the sampling as 4kT/(Cs OSR), OTA1's thermal noise as its sampled variance on
+the summing nodes at the end of phase 2 with gain 1 over OSR, and flicker and
+current noise in band, with each side's sampling capacitors replaced by
+1/(Cs fs). The check of this referral against clocked transients with seeded
+noise sources has not finished a run yet.
 
-.. image:: img/noise.png
+.. list-table::
+   :header-rows: 1
 
-.. image:: img/int1_loop.png
+   * - At 125 C (uVrms)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - kT/C
+     - 36.8
+     - 35.2
+     - 35.2
+     - 38.6
+   * - OTA1 thermal, sampled
+     - 32.0
+     - 32.4
+     - 32.4
+     - 32.6
+   * - flicker in band
+     - 21.0
+     - 21.7
+     - 21.7
+     - 20.3
+   * - current noise in band
+     - 2.8
+     - 2.8
+     - 2.8
+     - 3.1
+   * - total, against 100
+     - 53.2
+     - 52.6
+     - 52.6
+     - 54.5
 
-.. image:: img/mod_dc.png
+ss_hot and ss_cold give the same figures because the row runs at 125 C.
 
 Plots
 -----
 
-The plots in ``doc/img`` are made by ``python/firsigma/plots.py`` from the run
-folders named in their captions.
+The plot in ``doc/img`` is made by ``python/firsigma/plots.py`` from the run
+folder named in its caption, the tt run at +0.5 FS of the CI run.
+
+.. image:: img/mod_dc.png

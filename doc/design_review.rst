@@ -156,6 +156,9 @@ says otherwise.
        each integrator's outputs. Both were built and converted in partial
        runs, but no whole run finished, so neither is in the circuit yet
        (see the failure notes on the scrambler path and the early strobe).
+       In the CI run of 2026-12-20 the slow corners converted -0.5 FS
+       without a lock, but the combinational path that can lose events is
+       still in the loop.
      - Pending rows ``mod_function``, ``integrator_reset`` and
        ``scrambler_timing``.
    * - C2

@@ -29,24 +29,37 @@ signal transfer of one. Both integrators delay and integrate in phase 2.
 
 Every figure below is from the schematic with estimated wire loads, simulated
 in ngspice with the PDK's models; none is from an extracted layout or from the
-model yet. The run that made each figure is named beside it. The datasheet
-(`doc/datasheet.rst`) gives the full tables.
+model yet. Unless a row says otherwise, the figures come from the clean-clone
+CI run of `signoff run` on 2026-12-20 (the run named "CI run" below). The
+datasheet (`doc/datasheet.rst`) gives the full tables.
 
-| figure | limit | result | source, run |
+| figure | limit | result (worst corner, margin) | source, run |
 |---|---|---|---|
-| sinc2 mean error of 128 codes, -0.5, 0, +0.5 FS | 0.5 % FS | tt: 0.078, 0.006, 0.084 % FS; ss_hot and ss_cold at -0.5 FS locked at code -4, ff_cold at +0.5 FS stopped on a timestep error (missed) | schematic, mod_dc in the CI run of `signoff run`, 2026-12-20 |
-| start-up (integrators' CM within 30 mV) | 2 us | 0.42 to 0.57 us (no figure for ff_cold at +0.5 FS) | schematic, same run |
-| analog power at 1.2 V, tt | 3.2 mW | 1.61 mW | schematic, same run |
-| int1 phase margin, differential / CM | 60 deg | 85.1 to 89.9 / 77.5 to 80.5 deg | schematic, `signoff sim ... int1_ac`, four corners, 2026-12-19 |
-| OTA1 DC gain in place (stretch, ss_cold) | 55 dB | 50.5 dB (46.5 to 51.1 over corners) | schematic, same run |
-| int2 phase margin, differential / CM, phase 2 | 60 deg | 77.3 to 88.0 / 91.9 to 100.6 deg | schematic, `signoff sim ... int2_ac`, four corners, 2026-12-19 |
-| int2 phase margin, differential / CM, phase 1 | 60 deg | 70.5 to 73.4 / 82.4 to 84.0 deg | schematic, same run |
-| int1 settling to 0.1 % of a full DAC step | 20 ns | 21.6 ns ss_hot, 21.3 ns ss_cold (missed) | schematic, `signoff sim ... int1_settle`, 2026-12-19 |
-| comparator offset sigma at its input | 5 mV (1.2 mV target) | 1.14 tt, 1.38 ss_hot, 1.14 ss_cold, 1.06 ff_cold mV | schematic, `signoff sim ... comp_offset`, 30 samples a corner, 2026-12-19 |
-| input-referred in-band noise, 125 C | 100 uVrms | 139 uVrms tt, 124 ss_hot and ss_cold, 222 ff_cold (missed) | schematic estimate, noise bench in the CI run of `signoff run`, 2026-12-20 |
-| slowest mid-rail switch, time constants in its time | 7 | 10.9 (ss_cold) | schematic, `signoff sim ... switch_ron`, four corners, 2026-12-19 |
-| scrambler logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, `signoff sim ... logic_tb`, 2026-12-19 |
+| sinc2 mean error of 128 codes, -0.5, 0, +0.5 FS | 0.5 % FS | 0.078 / 0.006 / 0.078 at tt, worst 0.108 at ff_cold +0.5 FS (0.39 margin); the ff_cold run at -0.5 FS stopped at 2.0 us on timestep too small (missed) | schematic, mod_dc, CI run |
+| the same at -0.4375 FS, off the DAC levels | 0.5 % FS | tt 0.066, ss_hot 0.054, ss_cold 0.054, ff_cold 0.090 % FS | schematic, mod_dc, CI run |
+| start-up (integrators' CM within 30 mV) | 2 us | 0.67 us at tt and 0.77 us at ss_hot and ss_cold (1.23 us margin); no figure for ff_cold at -0.5 FS, where the run stopped | schematic, mod_dc, CI run |
+| analog power at 1.2 V, tt | 3.2 mW | 1.62 mW (1.58 mW margin) | schematic, mod_dc, CI run |
+| int1 phase margin, differential / CM, phase 2 | 60 deg | 72.1 (ff_cold) / 83.0 (tt) deg | schematic, int1_ac, CI run |
+| int1 phase margin, differential / CM, phase 1 | 60 deg | 68.1 (ss_cold) / 93.5 (ff_cold) deg | schematic, int1_ac, CI run |
+| OTA1 DC gain in place (stretch, ss_cold) | 55 dB | 52.9 dB at ss_cold (49.1 to 53.7 over corners), missed | schematic, int1_ac, CI run |
+| int2 phase margin, differential / CM, phase 2 | 60 deg | 77.3 (ff_cold) / 91.9 (ff_cold) deg | schematic, int2_ac, CI run |
+| int2 phase margin, differential / CM, phase 1 | 60 deg | 70.5 (ss_cold) / 82.4 (ss_cold) deg | schematic, int2_ac, CI run |
+| int1 settling to 0.1 % of a full DAC step | 20 ns | 16.9 ns at ss_cold (3.1 ns margin), 16.1 ns at ss_hot | schematic, int1_settle, CI run |
+| comparator offset sigma at its input, 30 samples at tt | 5 mV (1.2 mV target) | 1.14 mV (3.86 mV margin, 0.06 mV inside the target) | schematic, comp_offset, CI run |
+| input-referred in-band noise at 125 C, an estimate | 100 uVrms | 54.5 uVrms at ff_cold (45.5 uV margin), 52.6 to 53.2 elsewhere | schematic estimate, noise, CI run |
+| largest MOS terminal voltage in int1 and the quantizer, ff_cold | 1.6 V | 2.018 V at ff_cold, MC's drain to bulk in the bootstrap (missed); -1, +1, +1.5 FS give 1.880, 1.880, 2.018 V | schematic, soa, CI run |
+| slowest mid-rail switch, time constants in its time | 7 | 10.85 at ss_cold (3.85 margin) | schematic, switch_ron, CI run |
+| scrambler logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic_tb, CI run |
 | SNDR at -3 dBFS with calibration | 60 dB | not measured | model, not built |
+
+The CI run took 111 minutes of wall time on 8 cores (6659 s, 6248 s of it in
+the modulator's sign-off), with one unrelated simulation running beside it for
+most of that time. Its CPU time was not recorded, because `.ci/run` then read
+`times` in a subshell and printed 0 s; that print is fixed. It held the
+off-grid row at all four corners, so it made 16 mod_dc runs of 160 clocks
+(about 37 to 40 CPU minutes each), and these are most of it. Because that
+passed 100 minutes, the off-grid row is now held at tt and ss_cold only, which
+leaves 14 mod_dc runs; ss_hot and ff_cold met it in that run.
 
 ## Running it
 
@@ -58,9 +71,17 @@ and prints the decoded error, start-up time and power:
     make dc VIN_FS=0.5
 
 and one command runs the tests: the pytest cases of the measurement code and
-`signoff run` on the configuration, followed by the pending list:
+`signoff run` on both configurations (`signoff/firsigma.toml` for the whole
+modulator and `signoff/int1.toml` for the first integrator on its own),
+followed by the pending list:
 
     make test
+
+Two longer runs sit outside CI. `make crossed` runs each block's short
+testbench at the crossed corners of process, supply, temperature and passives
+(results in `doc/crossed_corners.rst`), and `make noise-check` runs int1 with
+seeded noise sources against the noise estimate's referral (it has not yet
+finished a run; see `doc/noise.rst`).
 
 `signoff` is the project's sign-off tool. It is installed on the machine, is
 not part of this repository, and judges every limit of the specification
@@ -76,8 +97,8 @@ signed off. A run that ends SIGNOFF OPEN has every failure on the pending list
 | `rtl/` | the scrambler and its single-vector wrapper for d_cosim |
 | `benches/` | ngspice testbenches as Python command benches, and the logic testbench |
 | `python/firsigma/` | measurement code: decoding, loop gain, noise, settling, offsets |
-| `signoff/` | the configuration, the locked limits copied in, and the pending list |
+| `signoff/` | the two configurations, the locked limits copied in, and the pending list |
 | `tests/` | pytest cases of the measurement code, and planted faults in `faults/` |
-| `doc/` | datasheet, design review table and design-failure notes |
+| `doc/` | datasheet, design review tables, design-failure notes, and notes on noise, device voltages and the crossed corners |
 
 Python packages are in `requirements.txt` and are installed by `make setup`.
