@@ -290,7 +290,8 @@ says otherwise.
        cores, 70 to 90 minutes before the other benches.
      - mod_dc runs 160 clocks instead of 200. The other benches stay short,
        and the soa runs take about 9 minutes each. No step-control lever was
-       adopted.
+       adopted. With the off-grid row at every corner the CI run took 111
+       minutes, so that row is held at tt and ss_cold only.
      - CI's wall and CPU time, printed by ``.ci/run``.
    * - P5
      - moderate
