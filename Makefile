@@ -5,7 +5,7 @@ VIN_FS ?= 0.5
 CORNER ?= tt
 ROOT := $(CURDIR)
 
-.PHONY: all setup cosim logic dc noise-check test clean crossed
+.PHONY: all setup cosim logic dc noise-check test clean crossed mismatch
 
 all: cosim
 
@@ -60,6 +60,11 @@ crossed:
 	  signoff sim benches/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1; \
 	  tail -n 2 build/crossed/$$bench.$$corner.log | head -n 1; \
 	done; done | tee build/crossed/summary.txt
+
+# the whole modulator with mismatch at tt, three seeds, outside CI; results in build/mismatch
+mismatch: setup
+	signoff sim benches/mismatch.toml mod_dc --out build/mismatch -j 6 > build/mismatch.log 2>&1; status=$$?; \
+	tail -n 20 build/mismatch.log; exit $$status
 
 clean:
 	rm -rf build

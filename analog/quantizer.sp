@@ -2,22 +2,24 @@
 
 * Reference ladder
 .subckt qladder vrefp vrefn n1 n3 n5 n7 n9 n11 n13 n15 vssa
-XR16 vrefp n15 vssa rppd w=1u l=3.6u    ; 1 kohm segment, 37 uA through the ladder
-XR15 n15 n14 vssa rppd w=1u l=3.6u      ; equal segment
-XR14 n14 n13 vssa rppd w=1u l=3.6u      ; equal segment
-XR13 n13 n12 vssa rppd w=1u l=3.6u      ; equal segment
-XR12 n12 n11 vssa rppd w=1u l=3.6u      ; equal segment
-XR11 n11 n10 vssa rppd w=1u l=3.6u      ; equal segment
-XR10 n10 n9 vssa rppd w=1u l=3.6u       ; equal segment
-XR9 n9 n8 vssa rppd w=1u l=3.6u         ; equal segment
-XR8 n8 n7 vssa rppd w=1u l=3.6u         ; equal segment
-XR7 n7 n6 vssa rppd w=1u l=3.6u         ; equal segment
-XR6 n6 n5 vssa rppd w=1u l=3.6u         ; equal segment
-XR5 n5 n4 vssa rppd w=1u l=3.6u         ; equal segment
-XR4 n4 n3 vssa rppd w=1u l=3.6u         ; equal segment
-XR3 n3 n2 vssa rppd w=1u l=3.6u         ; equal segment
-XR2 n2 n1 vssa rppd w=1u l=3.6u         ; equal segment
-XR1 n1 vrefn vssa rppd w=1u l=3.6u      ; equal segment
+
+* sixteen equal segments, wide for matching
+XR16 vrefp n15 vssa rppd w=1u l=3.6u    ; 1 kohm each, 37 uA through the ladder
+XR15 n15 n14 vssa rppd w=1u l=3.6u
+XR14 n14 n13 vssa rppd w=1u l=3.6u
+XR13 n13 n12 vssa rppd w=1u l=3.6u
+XR12 n12 n11 vssa rppd w=1u l=3.6u
+XR11 n11 n10 vssa rppd w=1u l=3.6u
+XR10 n10 n9 vssa rppd w=1u l=3.6u
+XR9 n9 n8 vssa rppd w=1u l=3.6u
+XR8 n8 n7 vssa rppd w=1u l=3.6u
+XR7 n7 n6 vssa rppd w=1u l=3.6u
+XR6 n6 n5 vssa rppd w=1u l=3.6u
+XR5 n5 n4 vssa rppd w=1u l=3.6u
+XR4 n4 n3 vssa rppd w=1u l=3.6u
+XR3 n3 n2 vssa rppd w=1u l=3.6u
+XR2 n2 n1 vssa rppd w=1u l=3.6u
+XR1 n1 vrefn vssa rppd w=1u l=3.6u
 
 * Tap lines to the adders
 XCW1 n1 vssa cparasitic c=15f
@@ -74,18 +76,18 @@ XCWX2N bx2n vssa cparasitic c=20f
 * p side capacitors
 XCUP topp bup cap_cmim w=3.6u l=3.6u      ; unit 20 fF, weight 1 for u
 XCX1P1 topp bx1p cap_cmim w=3.6u l=3.6u   ; weight 4 for x1, four units
-XCX1P2 topp bx1p cap_cmim w=3.6u l=3.6u   ; x1 unit
-XCX1P3 topp bx1p cap_cmim w=3.6u l=3.6u   ; x1 unit
-XCX1P4 topp bx1p cap_cmim w=3.6u l=3.6u   ; x1 unit
+XCX1P2 topp bx1p cap_cmim w=3.6u l=3.6u
+XCX1P3 topp bx1p cap_cmim w=3.6u l=3.6u
+XCX1P4 topp bx1p cap_cmim w=3.6u l=3.6u
 XCX2P topp bx2p cap_cmim w=3.6u l=3.6u    ; weight 1 for x2
 XCTP topp btp cap_cmim w=3.6u l=3.6u      ; weight 1 for the threshold
 
 * n side capacitors
 XCUN topn bun cap_cmim w=3.6u l=3.6u      ; unit 20 fF, weight 1 for u
 XCX1N1 topn bx1n cap_cmim w=3.6u l=3.6u   ; weight 4 for x1, four units
-XCX1N2 topn bx1n cap_cmim w=3.6u l=3.6u   ; x1 unit
-XCX1N3 topn bx1n cap_cmim w=3.6u l=3.6u   ; x1 unit
-XCX1N4 topn bx1n cap_cmim w=3.6u l=3.6u   ; x1 unit
+XCX1N2 topn bx1n cap_cmim w=3.6u l=3.6u
+XCX1N3 topn bx1n cap_cmim w=3.6u l=3.6u
+XCX1N4 topn bx1n cap_cmim w=3.6u l=3.6u
 XCX2N topn bx2n cap_cmim w=3.6u l=3.6u    ; weight 1 for x2
 XCTN topn btn cap_cmim w=3.6u l=3.6u      ; weight 1 for the threshold
 
