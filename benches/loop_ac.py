@@ -30,7 +30,7 @@ def loop_gain(work, common, vdd, phase, held):
                 control.append(f"alter @{other}_{side}[acmag] = {magnitude if on else 0}")
                 control.append(f"alter @{other}_{side}[acphase] = {n_phase if side == 'n' else 0}")
         control.append("ac dec 40 10k 20g")
-        control.append(f"wrdata {name}.dat v(fbp) v(fbn) i(vprobe_p) i(vprobe_n) "
+        control.append(f"wrdata {name}_{phase}.dat v(fbp) v(fbn) i(vprobe_p) i(vprobe_n) "
                        "v(amp_p) v(amp_n) v(sump) v(sumn)")
     deck = work / f"ac_{phase}.sp"
     deck.write_text(f"* {phase} loop gain, clocks held\n{common}\n{clocks(vdd, phase)}\n"
@@ -40,9 +40,9 @@ def loop_gain(work, common, vdd, phase, held):
 
     data = {}
     for name, _, _ in runs:
-        table = np.loadtxt(work / f"{name}.dat")
+        table = np.loadtxt(work / f"{name}_{phase}.dat")
         if table.ndim != 2 or table.shape[1] != 24:
-            raise BenchError(f"{name}.dat has {table.shape} where 8 complex vectors were written")
+            raise BenchError(f"{name}_{phase}.dat has {table.shape} where 8 complex vectors were written")
         data[name] = [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(8)]
         freq = table[:, 0]
     fbp, fbn, ip, i_n, amp_p, amp_n, sump, sumn = range(8)

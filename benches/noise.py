@@ -85,11 +85,8 @@ def main() -> None:
     gain = gain_table[:, 1]
     flicker = combined(feed_names, feed_columns, ("flicker",)) / gain
     current = combined(feed_names, feed_columns, ("current",)) / gain
-    if "onoise_spectrum" not in feed_names:
-        raise BenchError("the feed deck wrote no output noise spectrum")
-    # for the datasheet plot: all noise at x1, and the in-band path referred to the input
-    np.savetxt(work / "noise.dat", np.column_stack([feed_freq, feed_columns[feed_names.index("onoise_spectrum")],
-                                                    feed_freq, np.hypot(flicker, current)]))
+    np.savetxt(work / "noise.dat", np.column_stack([feed_freq, flicker, current]),
+               header="frequency (Hz), flicker and current noise of the in-band path referred to the input (V/rtHz)")
 
     parts = {"ktc": ktc_variance(caps, temp_c + 273.15),
              "sampled": sampled_variance(freq, ota_thermal),

@@ -1,15 +1,9 @@
 #!/usr/bin/env python3
-"""Check of the noise estimate's referral against clocked transients of int1.
-
-A seeded PWL source of known density goes in one of two places: in series
-with OTA1's input, where it stands for OTA thermal noise, or as a current into
-a summing node. A clocked transient of int1 (devices are silent in transient,
-so the source is the only noise) gives x1 late in each phase 1, and the steps
-of x1 over k1 are the input-referred sequence. The noise estimate refers the
-same source by its own path from small-signal runs with the clocks held.
-"""
+"""Clocked transients of int1 with seeded noise sources, against the noise estimate's referral."""
 import os
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,19 +12,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from firsigma.bench import BenchError, main_guard, run, run_dir  # noqa: E402
 from firsigma.heldphase import (PERIOD, check_common_mode, clocks, common_deck, held_sources, settle,  # noqa: E402
                                unit_caps)
-from firsigma.noisecheck import inband_from_samples, pwl_shape, pwl_text, seeded_pwl  # noqa: E402
-from firsigma.noisesum import (F_LOW, equivalent_resistor, inband_variance,  # noqa: E402
-                               sampled_variance)
+from firsigma.noisecheck import (agrees, hold_shape, inband_from_records, power_tolerance, pwl_shape,  # noqa: E402
+                                 pwl_text, seeded_steps, seeded_windows)
+from firsigma.noisesum import F_LOW, equivalent_resistor, inband_variance, sampled_variance  # noqa: E402
 
 K1 = 0.5
-STEP = 0.25e-9
-SKIPPED = 20
-CYCLES = 640
+WORKERS = 2
+SKIPPED = 2
+STEPS = 64
 SAMPLE_AT = 24e-9
-# densities well above the solver's own error, small enough to keep x1 linear over the run
+# The OTA source is on from the end of p1 until just after p2 opens, so x1 late in p1 holds
+# what the summing nodes kept at the end of p2 and no OTA noise of p1.
+OTA_WINDOW = (27e-9, 51e-9)
+# Each held current value starts 1 ns before a sample, about the time OTA1 takes in p1 to move
+# charge from the summing node onto Cint, so that each step of x1 holds one draw.
+CURRENT_EDGE = 23e-9
+# densities well above the solver's own error, small enough to keep x1 linear over a record
 SOURCES = {
-    "ota": {"density": 300e-9, "seed": 7},
-    "summing": {"density": 20e-12, "seed": 8},
+    "ota": {"density": 300e-9, "step": 0.25e-9, "seeds": (11, 12, 13, 14)},
+    "summing": {"density": 20e-12, "step": PERIOD, "seeds": (21, 22, 23, 24)},
 }
 OTA_LINE = "xcore sumn sump amp_p"
 
@@ -84,37 +84,50 @@ def feed_gain(work, common, vdd, held, resistor):
     return table[:, 1]
 
 
-def estimate(work, common, vdd, held, source, density, caps):
-    """What the noise estimate gives for the source alone."""
+def estimate(work, common, vdd, held, source, caps):
+    """What the noise estimate's referral gives for the source alone."""
+    spec = SOURCES[source]
     if source == "ota":
         freq, to_summing = transfer(work, common, vdd, held, source, "v(sump, sumn)")
-        return sampled_variance(freq, density * np.sqrt(pwl_shape(freq, STEP)) * to_summing)
+        return sampled_variance(freq, spec["density"] * np.sqrt(pwl_shape(freq, spec["step"])) * to_summing)
     resistor = equivalent_resistor(caps)
     freq, to_output = transfer(work, common, vdd, held, source, "v(fbp, fbn)", resistor)
     gain = feed_gain(work, common, vdd, held, resistor)
-    return inband_variance(freq, density * np.sqrt(pwl_shape(freq, STEP)) * to_output / gain)
+    density = spec["density"] * np.sqrt(hold_shape(freq, spec["step"]))
+    return inband_variance(freq, density * to_output / gain)
 
 
-def measure(work, common, vdd, source, density, seed):
-    """In-band noise of the clocked transient with the seeded source."""
-    stop = (SKIPPED + CYCLES + 1) * PERIOD
-    times, values = seeded_pwl(density, STEP, stop, seed)
-    kind = "vinject" if source == "ota" else "iinject"
-    deck = work / f"clocked_{source}.sp"
-    text = injected(common, source, "pwl(\n" + pwl_text(times, values) + "\n+ )")
-    if kind not in text:
-        raise BenchError(f"no {kind} in the clocked deck")
-    sample_times = (SKIPPED + np.arange(CYCLES + 1)) * PERIOD + SAMPLE_AT
-    deck.write_text(f"* {source} noise source, clocks running\n{text}\n{clocks(vdd)}\n"
-                    f".option method=gear reltol=1e-4\n.save fbp fbn\n.control\nset num_threads=1\n"
-                    f"tran {STEP} {stop} 0 {STEP}\nlinearize v(fbp) v(fbn)\nwrdata clocked_{source}.dat v(fbp) v(fbn)\n"
-                    ".endc\n.end\n")
-    run(["ngspice", "-b", deck.name], work, f"clocked_{source}.log")
-    table = np.loadtxt(work / f"clocked_{source}.dat")
-    if table.ndim != 2 or table.shape[1] != 4:
-        raise BenchError(f"clocked_{source}.dat is not two vectors")
-    x1 = np.interp(sample_times, table[:, 0], table[:, 1] - table[:, 3])
-    return inband_from_samples(x1, K1)
+def source_text(source, seed):
+    spec = SOURCES[source]
+    cycles = SKIPPED + np.arange(STEPS)
+    if source == "ota":
+        windows = [(n * PERIOD + OTA_WINDOW[0], n * PERIOD + OTA_WINDOW[1]) for n in cycles]
+        times, values = seeded_windows(spec["density"], spec["step"], windows, seed)
+    else:
+        times, values = seeded_steps(spec["density"], spec["step"], cycles * PERIOD + CURRENT_EDGE, seed)
+    return "pwl(\n" + pwl_text(times, values) + "\n+ )"
+
+
+def measure(work, clocked, vdd, held, source, seed):
+    """x1 late in each p1 of a clocked transient with one seeded source.
+
+    The run starts from the settled voltages of the summing nodes, x1 and
+    the CMFB node, so two clocks are enough to skip.
+    """
+    name = f"clocked_{source}_{seed}"
+    sample_times = (SKIPPED + np.arange(STEPS + 1)) * PERIOD + SAMPLE_AT
+    stop = sample_times[-1] + 1e-9
+    start = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in held["settled"].items()) + "\n"
+    deck = work / f"{name}.sp"
+    deck.write_text(f"* {source} noise source, seed {seed}, clocks running\n"
+                    f"{injected(clocked, source, source_text(source, seed))}\n{clocks(vdd)}\n{start}"
+                    ".option method=gear reltol=1e-4\n.save fbp fbn\n.control\nset num_threads=1\n"
+                    f"tran 1n {stop:.6g}\nwrdata {name}.dat v(fbp) v(fbn)\n.endc\n.end\n")
+    run(["ngspice", "-b", deck.name], work, f"{name}.log")
+    table = np.loadtxt(work / f"{name}.dat")
+    if table.ndim != 2 or table.shape[1] != 4 or table[-1, 0] < sample_times[-1]:
+        raise BenchError(f"{name}.dat does not hold both sides of x1 up to the last sample")
+    return np.interp(sample_times, table[:, 0], table[:, 1] - table[:, 3])
 
 
 def main() -> None:
@@ -124,15 +137,36 @@ def main() -> None:
     held = settle(work, common, vdd, "p2")
     caps = unit_caps(work, vdd, held)
 
-    for source, spec in SOURCES.items():
-        expected = estimate(work, common, vdd, held, source, spec["density"], caps)
-        inband, flat = measure(work, common, vdd, source, spec["density"], spec["seed"])
-        print(f"{source}_estimate_uvrms = {np.sqrt(expected) * 1e6:.2f}")
-        print(f"{source}_transient_uvrms = {np.sqrt(inband) * 1e6:.2f}")
-        print(f"{source}_transient_flat_uvrms = {np.sqrt(flat) * 1e6:.2f}")
-        print(f"{source}_ratio = {np.sqrt(inband / expected):.3f}")
-    # about 1/sqrt(CYCLES/OSR) of the in-band figure, one sigma in power
-    print(f"inband_uncertainty_pct = {100 / np.sqrt(CYCLES / 16):.1f}")
+    # x1 carries its whole switched load in the clocked runs, int2 and the adders in p1
+    clocked = common_deck("int1", "p1", vdd)
+    jobs = [(source, seed) for seeds in zip(*(spec["seeds"] for spec in SOURCES.values()))
+            for source, seed in zip(SOURCES, seeds)]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        records = list(pool.map(lambda job: measure(work, clocked, vdd, held, *job), jobs))
+
+    failed = []
+    for source in SOURCES:
+        expected = estimate(work, common, vdd, held, source, caps)
+        found = inband_from_records([record for job, record in zip(jobs, records) if job[0] == source], K1)
+        tolerance = power_tolerance(found["freedom"])
+        ratio = found["white"] / expected
+        print(f"{source}_estimate_uvrms = {np.sqrt(expected) * 1e6:.1f}")
+        print(f"{source}_transient_uvrms = {np.sqrt(found['white']) * 1e6:.1f}")
+        print(f"{source}_periodogram_uvrms = {np.sqrt(found['periodogram']) * 1e6:.1f}")
+        print(f"{source}_power_ratio = {ratio:.3f}")
+        print(f"{source}_sigma_pct = {100 * tolerance / 3:.1f}")
+        print(f"{source}_periodogram_sigma_pct = {100 / np.sqrt(found['bins']):.1f}")
+        print(f"{source}_lag1 = {found['lag1']:.3f}")
+        print(f"{source}_steps = {found['freedom'] + len(SOURCES[source]['seeds'])}")
+        if not agrees(found["white"], expected, tolerance):
+            failed.append(f"{source} power ratio {ratio:.3f} is outside 1 +- {tolerance:.3f}")
+        # a white sequence of N steps has a lag-1 correlation within 3 / sqrt(N)
+        if abs(found["lag1"]) > 3 / np.sqrt(found["freedom"]):
+            failed.append(f"{source} steps are not white (lag-1 correlation {found['lag1']:.3f})")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_min = {(children.ru_utime + children.ru_stime) / 60:.1f}")
+    if failed:
+        raise BenchError("; ".join(failed))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from firsigma.noisecheck import NoiseCheckError, inband_from_samples, pwl_shape, pwl_text, seeded_pwl
+from firsigma.noisecheck import (NoiseCheckError, agrees, inband_from_records, inband_from_samples, power_tolerance,
+                                 pwl_shape, pwl_text, seeded_pwl, seeded_steps, seeded_windows)
 
 
 def integrated(sequence, gain):
@@ -50,7 +51,7 @@ def test_pwl_text_keeps_every_pair():
     times, values = seeded_pwl(1e-9, 1e-9, 20e-9, seed=1)
     text = pwl_text(times, values)
     assert len(text.split()) == 2 * len(times) + len(text.splitlines())
-    assert text.splitlines()[0].startswith("+ 0.00000e+00 ")
+    assert text.splitlines()[0].startswith("+ 0.000000e+00 ")
 
 
 def test_short_or_broken_records_fail():
@@ -62,3 +63,87 @@ def test_short_or_broken_records_fail():
         inband_from_samples(np.zeros(100), 0.0)
     with pytest.raises(NoiseCheckError):
         seeded_pwl(-1e-9, 1e-9, 1e-6, seed=1)
+
+
+def records_of(variance, seeds, steps=64, gain=0.5):
+    return [integrated(np.random.default_rng(seed).normal(0, np.sqrt(variance), steps), gain) for seed in seeds]
+
+
+def test_pooled_records_give_the_white_variance_over_osr():
+    found = inband_from_records(records_of(4e-6, range(8), steps=2048), 0.5)
+    assert found["freedom"] == 8 * 2047
+    assert found["bins"] == 8 * 64
+    assert found["white"] == pytest.approx(4e-6 / 16, rel=0.03)
+    assert found["periodogram"] == pytest.approx(4e-6 / 16, rel=0.15)
+    assert abs(found["lag1"]) < 0.02
+
+
+def test_records_of_the_bench_size_catch_a_factor_of_2():
+    # four records of 64 steps, as the bench runs each source
+    found = inband_from_records(records_of(1e-6, (11, 12, 13, 14)), 0.5)
+    tolerance = power_tolerance(found["freedom"])
+    assert tolerance == pytest.approx(3 * np.sqrt(2 / 252))
+    assert agrees(found["white"], 1e-6 / 16, tolerance)
+    assert not agrees(found["white"], 2e-6 / 16, tolerance)
+    assert not agrees(found["white"], 0.5e-6 / 16, tolerance)
+    assert not agrees(2 * found["white"], 1e-6 / 16, tolerance)
+
+
+def test_neighbour_correlation_is_seen():
+    white = np.random.default_rng(5).normal(0, 1e-3, 8193)
+    smeared = white[1:] + white[:-1]
+    found = inband_from_records([integrated(smeared, 1.0)], 1.0)
+    assert found["lag1"] == pytest.approx(0.5, abs=0.03)
+    # its in-band power is four times the white draw's, twice what the variance says
+    assert found["periodogram"] == pytest.approx(4e-6 / 16, rel=0.15)
+    assert found["white"] == pytest.approx(2e-6 / 16, rel=0.05)
+
+
+def test_held_steps_integrate_to_one_draw_per_period():
+    period = 50e-9
+    edges = (2 + np.arange(400)) * period + 23e-9
+    times, values = seeded_steps(20e-12, period, edges, seed=21)
+    assert times[0] == 0 and values[0] == 0 and values[1] == 0
+    assert np.all(np.diff(times) > 0)
+    # charge between consecutive edges is the period times one held value
+    held = values[2::2][:399]
+    charge = [np.trapezoid(np.interp(fine, times, values), fine)
+              for fine in (np.linspace(edges[k], edges[k + 1], 5001) for k in range(399))]
+    # the ramps at the edges leave about rise / 8 of a step, well under 1 % of the charge
+    assert charge == pytest.approx(period * held, abs=0.01 * period * np.std(held))
+    # 2 sigma^2 T is the density squared
+    assert 2 * np.var(held) * period == pytest.approx((20e-12) ** 2, rel=0.15)
+    assert np.array_equal(values, seeded_steps(20e-12, period, edges, seed=21)[1])
+
+
+def test_windows_are_zero_outside_and_noisy_inside():
+    step = 0.25e-9
+    windows = [(n * 50e-9 + 27e-9, n * 50e-9 + 51e-9) for n in range(2, 200)]
+    times, values = seeded_windows(300e-9, step, windows, seed=11)
+    assert np.all(np.diff(times) > 0)
+    outside = np.interp([(n * 50e-9 + 24e-9) for n in range(3, 200)], times, values)
+    assert np.all(outside == 0)
+    inside = np.concatenate([values[(times > start + step / 2) & (times < stop - step / 2)] for start, stop in windows])
+    assert 2 * np.var(inside) * step == pytest.approx((300e-9) ** 2, rel=0.03)
+
+
+def test_bad_records_sources_and_tolerances_fail():
+    good = records_of(1e-6, (1,))
+    with pytest.raises(NoiseCheckError):
+        inband_from_records([], 0.5)
+    with pytest.raises(NoiseCheckError):
+        inband_from_records(good + [np.zeros(8)], 0.5)
+    with pytest.raises(NoiseCheckError):
+        inband_from_records(good + [np.concatenate([good[0][:-1], [np.nan]])], 0.5)
+    with pytest.raises(NoiseCheckError):
+        inband_from_records(good, -0.5)
+    with pytest.raises(NoiseCheckError):
+        seeded_steps(20e-12, 50e-9, [3e-8, 2e-8], seed=1)
+    with pytest.raises(NoiseCheckError):
+        seeded_windows(300e-9, 0.25e-9, [(30e-9, 50e-9), (40e-9, 60e-9)], seed=1)
+    with pytest.raises(NoiseCheckError):
+        agrees(1.0, 1.0, 0.5)
+    with pytest.raises(NoiseCheckError):
+        agrees(float("nan"), 1.0, 0.2)
+    with pytest.raises(NoiseCheckError):
+        power_tolerance(0)

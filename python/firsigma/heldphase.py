@@ -164,7 +164,8 @@ def settle(work, common, vdd, phase):
                     ".endc\n.end\n")
     found = figures(run(["ngspice", "-b", deck.name], work, f"settle_{phase}.log"))
     sump, sumn, fbp, fbn, cmfb = require(found, ["sump", "sumn", "fbp", "fbn", "cmfb"])
-    held = {"cint_p": sump - fbp, "cint_n": sumn - fbn, "cmfb": cmfb, "out_cm": (fbp + fbn) / 2}
+    held = {"cint_p": sump - fbp, "cint_n": sumn - fbn, "cmfb": cmfb, "out_cm": (fbp + fbn) / 2,
+            "settled": {"sump": sump, "sumn": sumn, "fbp": fbp, "fbn": fbn, "cmfb": cmfb}}
     if abs(held["out_cm"] - VCM) > CM_TOLERANCE:
         raise BenchError(f"settled output common mode is {(held['out_cm'] - VCM) * 1e3:.1f} mV "
                          f"from VCM in {phase}")

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Datasheet plots from bench run folders.
+"""Datasheet plots from the run folders that signoff leaves.
 
-Usage: plots.py MOD_DC_DIR INT1_AC_DIR NOISE_DIR OUT_DIR
-Each folder is a run folder that signoff left (spec/BENCH/CORNER...).
+Usage: plots.py mod_dc|loop|noise RUN_DIR OUT_DIR
+RUN_DIR is one bench's folder at one corner, such as
+build/signoff/firsigma.sim.int1_ac/spec/int1_ac/tt_temp_27.
 """
 import sys
 from pathlib import Path
@@ -13,20 +14,53 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from firsigma.loopgain import tian  # noqa: E402
+from firsigma.bench import ROOT, figures  # noqa: E402
+from firsigma.loopgain import split_loops  # noqa: E402
+from firsigma.noisesum import SIGNAL_BAND  # noqa: E402
 
-STAMP = "made by python/firsigma/plots.py from {run}"
+
+class PlotError(RuntimeError):
+    """A run folder that lacks what a plot needs."""
+
+
+def netlist_kind(run: Path) -> str:
+    """'schematic' or 'extracted' from the netlists signoff wrote for the run."""
+    for folder in run.parents:
+        netlists = sorted((folder / "netlists").glob("*.spice"))
+        if netlists:
+            kinds = {path.name.split(".")[-2] for path in netlists}
+            return "schematic" if kinds == {"schematic"} else "extracted"
+    raise PlotError(f"no netlists folder above {run}, so the plot cannot say what was simulated")
+
+
+def caption(run: Path) -> str:
+    """Bench, corner and netlist of a run folder, and where it is."""
+    try:
+        where = run.resolve().relative_to(ROOT)
+    except ValueError:
+        where = run.resolve()
+    return f"{run.parent.name} at {run.name}, {netlist_kind(run)}, run {where}"
+
+
+def load(path: Path, columns: int) -> np.ndarray:
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != columns or len(table) < 2:
+        raise PlotError(f"{path} holds {table.shape}, where {columns} columns were expected")
+    return table
 
 
 def finish(fig, title, run, path):
-    fig.suptitle(title + ", " + run.name, fontsize=9)
-    fig.text(0.01, 0.005, STAMP.format(run=run), fontsize=5)
-    fig.tight_layout()
+    fig.suptitle(title, fontsize=9)
+    fig.text(0.01, 0.005, caption(run) + ", drawn by python/firsigma/plots.py", fontsize=5)
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
     fig.savefig(path, dpi=90)
+    plt.close(fig)
 
 
 def mod_dc(run: Path, out: Path) -> None:
-    codes = np.loadtxt(run / "codes.txt")
+    codes = load(run / "codes.txt", 4)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     top.step(codes[:, 0] * 1e6, codes[:, 1], where="post", lw=0.8)
     top.set_ylabel("code")
@@ -36,47 +70,69 @@ def mod_dc(run: Path, out: Path) -> None:
     bottom.set_ylabel("V")
     bottom.set_xlabel("time from supply ramp (us)")
     bottom.legend(fontsize=7)
-    finish(fig, "Whole modulator, schematic", run, out / "mod_dc.png")
+    finish(fig, "Whole modulator", run, out / "mod_dc.png")
 
 
-def loop(run: Path, out: Path) -> None:
-    data = {}
+def loop(run: Path, out: Path, phase: str = "p2") -> None:
+    """Differential and common-mode loop gains of one held phase from loop_ac.py's probe runs."""
+    runs = {}
     for name in ("dm_v", "dm_i", "cm_v", "cm_i"):
-        table = np.loadtxt(run / f"{name}.dat")
-        data[name] = [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(8)]
+        table = load(run / f"{name}_{phase}.dat", 24)
+        runs[name] = [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(4)]
         freq = table[:, 0]
-    a, b, c, d = data["dm_v"], data["dm_i"], data["cm_v"], data["cm_i"]
-    curves = {"differential": tian(a[0] - a[1], a[2] - a[3], b[0] - b[1], b[2] - b[3]),
-              "common mode": tian((c[0] + c[1]) / 2, (c[2] + c[3]) / 2, (d[0] + d[1]) / 2, (d[2] + d[3]) / 2)}
-    fig, (mag, phase) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    for label, curve in curves.items():
-        mag.semilogx(freq, 20 * np.log10(np.abs(curve)), label=label)
-        phase.semilogx(freq, np.degrees(np.unwrap(np.angle(curve))), label=label)
-    mag.axhline(0, color="grey", lw=0.5)
-    mag.set_ylabel("loop gain (dB)")
-    phase.set_ylabel("phase (deg)")
-    phase.set_xlabel("frequency (Hz)")
-    mag.legend(fontsize=7)
-    finish(fig, "int1 loop gain, phase 2 held, schematic", run, out / "int1_loop.png")
+    loop_dm, loop_cm = split_loops(runs["dm_v"], runs["dm_i"], runs["cm_v"], runs["cm_i"])
+
+    fig, (magnitude, angle) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    for label, curve in (("differential", loop_dm), ("common mode", loop_cm)):
+        magnitude.semilogx(freq, 20 * np.log10(np.abs(curve)), label=label)
+        angle.semilogx(freq, np.degrees(np.unwrap(np.angle(curve))), label=label)
+    magnitude.axhline(0, color="grey", lw=0.5)
+    magnitude.set_ylabel("loop gain (dB)")
+    angle.set_ylabel("phase (deg)")
+    angle.set_xlabel("frequency (Hz)")
+    magnitude.legend(fontsize=7)
+    finish(fig, f"int1 loop gain, clocks held in {phase}", run, out / f"int1_loop_{phase}.png")
 
 
 def noise(run: Path, out: Path) -> None:
-    table = np.loadtxt(run / "noise.dat")
-    fig, axis = plt.subplots(figsize=(6, 3.2))
-    axis.loglog(table[:, 0], table[:, 3] * 1e9, label="referred to the input")
-    axis.loglog(table[:, 0], table[:, 1] * 1e9, label="at int1 output")
-    axis.axvline(625e3, color="grey", lw=0.5)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("nV/sqrt(Hz)")
-    axis.legend(fontsize=7)
-    finish(fig, "int1 noise density, phase 2 held, schematic estimate", run, out / "noise.png")
+    """Input-referred densities of the in-band path, with the sampled parts as flat lines.
 
+    noise.dat holds only the in-band path (flicker and current noise through
+    the equivalent resistors). kT/C and OTA1's sampled noise are no
+    densities of the held circuit, so they are drawn as the flat density
+    that gives their in-band figure from the bench's log.
+    """
+    table = load(run / "noise.dat", 3)
+    log = run / "command.log"
+    found = figures(log.read_text(errors="replace")) if log.is_file() else {}
+    missing = [name for name in ("ktc_uvrms", "sampled_uvrms", "vn_uvrms") if name not in found]
+    if missing:
+        raise PlotError(f"{log} does not give " + ", ".join(missing))
+
+    fig, axis = plt.subplots(figsize=(6, 3.4))
+    axis.loglog(table[:, 0], table[:, 1] * 1e9, label="flicker, in-band path")
+    axis.loglog(table[:, 0], table[:, 2] * 1e9, label="current noise, in-band path")
+    for name, label in (("ktc_uvrms", "kT/C, sampled, flat equivalent"),
+                        ("sampled_uvrms", "OTA1 thermal, sampled, flat equivalent")):
+        level = found[name] * 1e-6 / np.sqrt(SIGNAL_BAND) * 1e9
+        axis.hlines(level, table[0, 0], SIGNAL_BAND, linestyles="dashed", colors="C2" if "ktc" in name else "C3",
+                    label=label)
+    axis.axvline(SIGNAL_BAND, color="grey", lw=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred nV/sqrt(Hz)")
+    axis.legend(fontsize=6)
+    finish(fig, f"int1 input-referred noise, estimate, {found['vn_uvrms']:.1f} uVrms in band", run,
+           out / "noise.png")
+
+
+PLOTS = {"mod_dc": mod_dc, "loop": loop, "noise": noise}
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
+    if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
         sys.exit(__doc__)
-    mod_dc_run, loop_run, noise_run, out_dir = (Path(arg) for arg in sys.argv[1:])
+    out_dir = Path(sys.argv[3])
     out_dir.mkdir(parents=True, exist_ok=True)
-    mod_dc(mod_dc_run, out_dir)
-    loop(loop_run, out_dir)
-    noise(noise_run, out_dir)
+    try:
+        PLOTS[sys.argv[1]](Path(sys.argv[2]), out_dir)
+    except (PlotError, OSError, ValueError) as error:
+        sys.exit(f"plot failed: {error}")
