@@ -13,8 +13,9 @@ from firsigma.bench import BenchError, main_guard, run, run_dir  # noqa: E402
 from firsigma.heldphase import (PERIOD, check_common_mode, clocks, common_deck, held_sources, settle,  # noqa: E402
                                unit_caps)
 from firsigma.noisecheck import (agrees, hold_shape, inband_from_records, power_tolerance, pwl_shape,  # noqa: E402
-                                 pwl_text, seeded_steps, seeded_windows)
-from firsigma.noisesum import F_LOW, equivalent_resistor, inband_variance, sampled_variance  # noqa: E402
+                                 pwl_text, seeded_steps, seeded_windows, step_gain)
+from firsigma.noisesum import (F_LOW, SIGNAL_BAND, equivalent_resistor, inband_variance,  # noqa: E402
+                               sampled_variance)
 
 K1 = 0.5
 WORKERS = 2
@@ -97,15 +98,20 @@ def estimate(work, common, vdd, held, source, caps):
     return inband_variance(freq, density * to_output / gain)
 
 
-def source_text(source, seed):
+def source_wave(source, seed):
+    """PWL of one seeded source, and the values it draws (one per step for the held current)."""
     spec = SOURCES[source]
     cycles = SKIPPED + np.arange(STEPS)
     if source == "ota":
         windows = [(n * PERIOD + OTA_WINDOW[0], n * PERIOD + OTA_WINDOW[1]) for n in cycles]
         times, values = seeded_windows(spec["density"], spec["step"], windows, seed)
-    else:
-        times, values = seeded_steps(spec["density"], spec["step"], cycles * PERIOD + CURRENT_EDGE, seed)
-    return "pwl(\n" + pwl_text(times, values) + "\n+ )"
+        inside = np.zeros(len(times), dtype=bool)
+        for start, stop in windows:
+            inside |= (times > start + spec["step"] / 2) & (times < stop - spec["step"] / 2)
+        return times, values, values[inside]
+    edges = cycles * PERIOD + CURRENT_EDGE
+    times, values = seeded_steps(spec["density"], spec["step"], edges, seed)
+    return times, values, np.interp(edges + spec["step"] / 2, times, values)
 
 
 def measure(work, clocked, vdd, held, source, seed):
@@ -117,17 +123,19 @@ def measure(work, clocked, vdd, held, source, seed):
     name = f"clocked_{source}_{seed}"
     sample_times = (SKIPPED + np.arange(STEPS + 1)) * PERIOD + SAMPLE_AT
     stop = sample_times[-1] + 1e-9
+    times, values, draws = source_wave(source, seed)
+    wave = "pwl(\n" + pwl_text(times, values) + "\n+ )"
     start = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in held["settled"].items()) + "\n"
     deck = work / f"{name}.sp"
     deck.write_text(f"* {source} noise source, seed {seed}, clocks running\n"
-                    f"{injected(clocked, source, source_text(source, seed))}\n{clocks(vdd)}\n{start}"
+                    f"{injected(clocked, source, wave)}\n{clocks(vdd)}\n{start}"
                     ".option method=gear reltol=1e-4\n.save fbp fbn\n.control\nset num_threads=1\n"
                     f"tran 1n {stop:.6g}\nwrdata {name}.dat v(fbp) v(fbn)\n.endc\n.end\n")
     run(["ngspice", "-b", deck.name], work, f"{name}.log")
     table = np.loadtxt(work / f"{name}.dat")
     if table.ndim != 2 or table.shape[1] != 4 or table[-1, 0] < sample_times[-1]:
         raise BenchError(f"{name}.dat does not hold both sides of x1 up to the last sample")
-    return np.interp(sample_times, table[:, 0], table[:, 1] - table[:, 3])
+    return np.interp(sample_times, table[:, 0], table[:, 1] - table[:, 3]), draws
 
 
 def main() -> None:
@@ -142,14 +150,16 @@ def main() -> None:
     jobs = [(source, seed) for seeds in zip(*(spec["seeds"] for spec in SOURCES.values()))
             for source, seed in zip(SOURCES, seeds)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        records = list(pool.map(lambda job: measure(work, clocked, vdd, held, *job), jobs))
+        results = list(pool.map(lambda job: measure(work, clocked, vdd, held, *job), jobs))
 
     failed = []
-    for source in SOURCES:
+    for source, spec in SOURCES.items():
         expected = estimate(work, common, vdd, held, source, caps)
-        found = inband_from_records([record for job, record in zip(jobs, records) if job[0] == source], K1)
+        mine = [result for job, result in zip(jobs, results) if job[0] == source]
+        found = inband_from_records([samples for samples, _ in mine], K1)
         tolerance = power_tolerance(found["freedom"])
         ratio = found["white"] / expected
+        drawn = np.mean(np.concatenate([draws for _, draws in mine]) ** 2) / (spec["density"] ** 2 / (2 * spec["step"]))
         print(f"{source}_estimate_uvrms = {np.sqrt(expected) * 1e6:.1f}")
         print(f"{source}_transient_uvrms = {np.sqrt(found['white']) * 1e6:.1f}")
         print(f"{source}_periodogram_uvrms = {np.sqrt(found['periodogram']) * 1e6:.1f}")
@@ -157,7 +167,18 @@ def main() -> None:
         print(f"{source}_sigma_pct = {100 * tolerance / 3:.1f}")
         print(f"{source}_periodogram_sigma_pct = {100 / np.sqrt(found['bins']):.1f}")
         print(f"{source}_lag1 = {found['lag1']:.3f}")
-        print(f"{source}_steps = {found['freedom'] + len(SOURCES[source]['seeds'])}")
+        print(f"{source}_steps = {found['freedom'] + len(spec['seeds'])}")
+        # power the seeds happened to draw over the nominal, which the power ratio carries
+        print(f"{source}_draw_power_ratio = {drawn:.3f}")
+        if source == "summing":
+            # Each step of x1 is one held current times a transimpedance. The circuit adds no noise
+            # of its own, so the fit finds it closely, and the estimate's referral implies another.
+            band = np.geomspace(F_LOW, SIGNAL_BAND, 400)
+            referred = np.sqrt(expected / inband_variance(band, spec["density"] * np.sqrt(hold_shape(band,
+                                                                                                      spec["step"]))))
+            gains = [abs(step_gain(samples, draws)[0]) / K1 for samples, draws in mine]
+            print(f"summing_transimpedance_kohm = {np.mean(gains) / 1e3:.2f}")
+            print(f"summing_estimate_transimpedance_kohm = {referred / 1e3:.2f}")
         if not agrees(found["white"], expected, tolerance):
             failed.append(f"{source} power ratio {ratio:.3f} is outside 1 +- {tolerance:.3f}")
         # a white sequence of N steps has a lag-1 correlation within 3 / sqrt(N)

@@ -274,8 +274,10 @@ of noise is referred to the input by its own path (``doc/noise.rst``): kT/C of
 the sampling as 4kT/(Cs OSR), OTA1's thermal noise as its sampled variance on
 the summing nodes at the end of phase 2 with gain 1 over OSR, and flicker and
 current noise in band, with each side's sampling capacitors replaced by
-1/(Cs fs). The check of this referral against clocked transients with seeded
-noise sources has not finished a run yet.
+1/(Cs fs). Clocked transients of int1 with seeded noise sources agree with
+this referral: 1.027 +- 0.089 in power for a source at OTA1's input and 1.154
++- 0.089 for a current into a summing node, at tt (``make noise-check``,
+results in ``doc/noise.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +318,23 @@ ss_hot and ss_cold give the same figures because the row runs at 125 C.
 Plots
 -----
 
-The plot in ``doc/img`` is made by ``python/firsigma/plots.py`` from the run
-folder named in its caption, the tt run at +0.5 FS of the CI run.
+The plots in ``doc/img`` are made by ``python/firsigma/plots.py``, one per
+call, and each names the run folder that made it and whether it comes from
+the schematic. The whole-modulator plot is from the tt run at +0.5 FS of the
+CI run.
 
 .. image:: img/mod_dc.png
+
+The loop gain of int1 with its clocks held in phase 2 is from
+``signoff sim signoff/firsigma.toml int1_ac --corner tt`` on the schematic
+(74.2 deg of differential phase margin at 164 MHz).
+
+.. image:: img/int1_loop_p2.png
+
+The noise plot is from the tt run at 125 C that ``make noise-check`` starts
+with, on the schematic. It draws the flicker and current noise of the in-band
+path referred to the input. kT/C and OTA1's sampled noise have no density in
+the held circuit, so they are drawn as the flat density that gives their
+in-band figure.
+
+.. image:: img/noise.png

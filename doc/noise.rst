@@ -51,17 +51,88 @@ OTA1 is left out of the .noise parts because kT/C already holds it.
 Check against transients
 ------------------------
 
-``make noise-check`` runs int1 with its clocks running and one seeded PWL
-noise source of known density, once in series with OTA1's p-side input
-(300 nV/sqrt(Hz), standing for OTA thermal noise) and once as a current into
-the p-side summing node (20 pA/sqrt(Hz)). The steps of x1 late in each phase 1,
-divided by k1 = 0.5, are the input-referred sequence, and its in-band power
-comes from the periodogram of 640 clocks. The estimate is worked out for the
-same source by the same paths, from AC runs with the clocks held.
-For these sources the estimate gives 1092 uVrms (the OTA source, all of it in
-the sampled part) and 778 uVrms (the summing-node current, all of it in band)
-at tt. Each transient of 640 clocks ran for more than an hour without
-finishing, so no transient figure is recorded yet and the check is open.
+The referral is checked against clocked transients of int1 that do not use
+its formulas. ``make noise-check`` runs the noise bench at tt for the deck
+header, then runs int1 with its clocks running, its whole switched load on x1
+and one seeded PWL source of known density, and reads x1 late in each phase
+1. The steps of x1 divided by k1 = 0.5 are the input-referred sequence, and
+its variance over OSR is its in-band power when it is white. The in-band
+periodogram is printed beside it. For the same sources the bench works out
+what the estimate gives, by the estimate's own paths from AC runs with the
+clocks held in p2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Density
+     - Shape in time
+     - Estimate's path
+   * - in series with OTA1's p-side input
+     - 300 nV/sqrt(Hz)
+     - PWL with a 0.25 ns step, on from 27 ns to 51 ns of each clock
+     - sampled on the summing nodes at the end of p2
+   * - current into the p-side summing node
+     - 20 pA/sqrt(Hz)
+     - one value held for each clock, changing 1 ns before the x1 sample
+     - through the equivalent resistor 1/(Cs fs)
+
+The OTA source is switched off for phase 1 because x1 also carries the
+summing-node voltage at the sample, and OTA noise there adds a differenced
+term to the steps. Its in-band share is small, but it makes the sequence far
+from white: in a 20-clock trial with the source on throughout, the steps of
+x1 over k1 had about ten times the power of the summing-node voltage at the
+end of p2. With the source off in phase 1, each step holds what the summing
+nodes kept when p2 opened. The p2 loop closes at about 200 MHz (a time
+constant of 0.8 ns), so the 0.25 ns step reaches well past it. The current
+is held for one clock so that each step of x1 holds one independent draw.
+
+Each source runs as four records of 64 steps (seeds 11 to 14 for the OTA
+source, 21 to 24 for the current), two runs at a time. Each record starts
+from the settled voltages of the summing nodes, x1 and the CMFB node, so two
+clocks are skipped. The variance of 256 white steps (252 degrees of freedom
+after each record's mean) scatters by sqrt(2/252) = 8.9 % in power, and the
+check fails outside three times that, 1 +- 0.267. A factor of 2 in power
+either way falls well outside. It also fails when the lag-1 correlation of
+the steps exceeds 3/sqrt(252), because the variance is then not the in-band
+power. The periodogram has only eight bins in band, so it scatters by 35 %.
+
+For the current source the bench also fits each step of x1 against the held
+current that made it. The circuit adds no noise of its own in a transient,
+so this transimpedance is found to a fraction of a percent, free of the
+scatter of the draws.
+
+Result at tt, 125 C, schematic (``make noise-check``, about 33 CPU minutes
+of ngspice and 34 in all):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Estimate (uVrms)
+     - Transient, variance over OSR (uVrms)
+     - Power ratio, 1 sigma
+     - Periodogram (uVrms)
+     - Lag-1 correlation
+   * - OTA input
+     - 1091.9
+     - 1106.6
+     - 1.027 +- 0.089
+     - 1079.7
+     - 0.065
+   * - summing-node current
+     - 778.0
+     - 835.7
+     - 1.154 +- 0.089
+     - 886.6
+     - 0.010
+
+Both agree within the tolerance. The current's ratio is 1.7 sigma high, and
+nearly all of that is the draws themselves: the four current seeds drew 1.134
+times the nominal power. The fitted transimpedance is 49.47 kohm against the
+49.27 kohm that the estimate's referral implies (0.4 % apart), which is 1.008
+in power. The OTA seeds drew 0.997 times the nominal power. The check gives
+no reason to change the estimate.
 
 Results
 -------

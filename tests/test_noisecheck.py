@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from firsigma.noisecheck import (NoiseCheckError, agrees, inband_from_records, inband_from_samples, power_tolerance,
-                                 pwl_shape, pwl_text, seeded_pwl, seeded_steps, seeded_windows)
+                                 pwl_shape, pwl_text, seeded_pwl, seeded_steps, seeded_windows, step_gain)
 
 
 def integrated(sequence, gain):
@@ -147,3 +147,24 @@ def test_bad_records_sources_and_tolerances_fail():
         agrees(float("nan"), 1.0, 0.2)
     with pytest.raises(NoiseCheckError):
         power_tolerance(0)
+
+
+def test_step_gain_finds_the_transimpedance_of_held_currents():
+    draws = np.random.default_rng(21).normal(0, 63e-9, 64)
+    # x1 falls by 24.7 kohm times each held current, with 20 uV of other noise
+    steps = -24.7e3 * draws + np.random.default_rng(22).normal(0, 20e-6, 64)
+    samples = np.concatenate([[0.6], 0.6 + np.cumsum(steps)])
+    gain, rest = step_gain(samples, draws)
+    assert gain == pytest.approx(-24.7e3, rel=0.01)
+    assert rest == pytest.approx(20e-6, rel=0.3)
+    assert step_gain(samples, 2 * draws)[0] == pytest.approx(gain / 2, rel=1e-9)
+
+
+def test_step_gain_needs_one_varying_value_per_step():
+    samples = np.cumsum(np.ones(65))
+    with pytest.raises(NoiseCheckError):
+        step_gain(samples, np.ones(63))
+    with pytest.raises(NoiseCheckError):
+        step_gain(samples, np.full(64, 3e-9))
+    with pytest.raises(NoiseCheckError):
+        step_gain(np.concatenate([samples[:-1], [np.inf]]), np.arange(64.0))

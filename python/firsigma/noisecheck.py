@@ -124,6 +124,22 @@ def inband_from_records(records, gain):
             "freedom": freedom, "bins": bins}
 
 
+def step_gain(samples, draws):
+    """Least-squares gain from held source values to the steps of an integrator output.
+
+    Returns the gain and the rms of what the gain leaves unexplained.
+    """
+    steps = np.diff(np.asarray(samples, dtype=float))
+    draws = np.asarray(draws, dtype=float)
+    if steps.shape != draws.shape or len(steps) < 3 or not np.all(np.isfinite(steps)):
+        raise NoiseCheckError(f"{steps.size} finite steps for {draws.size} source values")
+    if not np.std(draws) > 0:
+        raise NoiseCheckError("the source values do not vary")
+    design = np.column_stack([draws, np.ones_like(draws)])
+    fit = np.linalg.lstsq(design, steps, rcond=None)[0]
+    return float(fit[0]), float(np.std(steps - design @ fit))
+
+
 def power_tolerance(freedom, sigmas=3.0):
     """Relative tolerance on a measured noise power from a Gaussian white sequence.
 

@@ -33,13 +33,17 @@ def netlist_kind(run: Path) -> str:
     raise PlotError(f"no netlists folder above {run}, so the plot cannot say what was simulated")
 
 
-def caption(run: Path) -> str:
-    """Bench, corner and netlist of a run folder, and where it is."""
+def corner_name(folder: str) -> str:
+    """'tt_temp_125' as 'tt at 125 C'; a plain corner name stays as it is."""
+    corner, _, temperature = folder.partition("_temp_")
+    return f"{corner} at {temperature} C" if temperature else corner
+
+
+def where(run: Path) -> str:
     try:
-        where = run.resolve().relative_to(ROOT)
+        return str(run.resolve().relative_to(ROOT))
     except ValueError:
-        where = run.resolve()
-    return f"{run.parent.name} at {run.name}, {netlist_kind(run)}, run {where}"
+        return str(run.resolve())
 
 
 def load(path: Path, columns: int) -> np.ndarray:
@@ -52,9 +56,9 @@ def load(path: Path, columns: int) -> np.ndarray:
 
 
 def finish(fig, title, run, path):
-    fig.suptitle(title, fontsize=9)
-    fig.text(0.01, 0.005, caption(run) + ", drawn by python/firsigma/plots.py", fontsize=5)
-    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    fig.suptitle(f"{title}\n{netlist_kind(run)}, {run.parent.name} at {corner_name(run.name)}", fontsize=9)
+    fig.text(0.01, 0.005, f"run {where(run)}, drawn by python/firsigma/plots.py", fontsize=6)
+    fig.tight_layout(rect=(0, 0.025, 1, 1))
     fig.savefig(path, dpi=90)
     plt.close(fig)
 

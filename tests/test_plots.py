@@ -1,0 +1,60 @@
+import numpy as np
+import pytest
+
+from firsigma import plots
+
+
+def run_folder(tmp_path, kind="schematic", corner="tt_temp_125"):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / f"int1.{kind}.spice").write_text("* int1\n")
+    run = tmp_path / "spec" / "noise" / corner
+    run.mkdir(parents=True)
+    return run
+
+
+def noise_files(run):
+    freq = np.geomspace(1e3, 1e6, 61)
+    np.savetxt(run / "noise.dat", np.column_stack([freq, 1e-7 * np.sqrt(1e3 / freq), np.full_like(freq, 4e-9)]))
+    (run / "command.log").write_text("ktc_uvrms = 36.80\nsampled_uvrms = 31.97\nvn_uvrms = 53.17\n")
+
+
+def test_noise_plot_names_its_run_and_netlist(tmp_path):
+    run = run_folder(tmp_path)
+    noise_files(run)
+    plots.noise(run, tmp_path)
+    assert (tmp_path / "noise.png").stat().st_size > 1000
+    assert plots.netlist_kind(run) == "schematic"
+    assert plots.corner_name(run.name) == "tt at 125 C"
+    assert plots.corner_name("ss_cold") == "ss_cold"
+
+
+def test_an_extracted_netlist_is_not_called_schematic(tmp_path):
+    assert plots.netlist_kind(run_folder(tmp_path, kind="extracted")) == "extracted"
+
+
+def test_noise_plot_needs_the_figures_of_its_run(tmp_path):
+    run = run_folder(tmp_path)
+    noise_files(run)
+    (run / "command.log").write_text("ktc_uvrms = 36.80\n")
+    with pytest.raises(plots.PlotError):
+        plots.noise(run, tmp_path)
+
+
+def test_old_or_garbled_tables_fail(tmp_path):
+    run = run_folder(tmp_path)
+    # the earlier noise.dat had four columns, and int1_ac wrote one dm_v.dat for both phases
+    np.savetxt(run / "noise.dat", np.ones((5, 4)))
+    (run / "command.log").write_text("ktc_uvrms = 1\nsampled_uvrms = 1\nvn_uvrms = 1\n")
+    with pytest.raises(plots.PlotError):
+        plots.noise(run, tmp_path)
+    np.savetxt(run / "dm_v.dat", np.ones((5, 24)))
+    with pytest.raises(plots.PlotError):
+        plots.loop(run, tmp_path)
+
+
+def test_a_run_without_netlists_cannot_be_labelled(tmp_path):
+    run = tmp_path / "loose"
+    run.mkdir()
+    noise_files(run)
+    with pytest.raises(plots.PlotError):
+        plots.noise(run, tmp_path)
