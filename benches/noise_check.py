@@ -155,11 +155,12 @@ def main() -> None:
     failed = []
     for source, spec in SOURCES.items():
         expected = estimate(work, common, vdd, held, source, caps)
-        mine = [result for job, result in zip(jobs, results) if job[0] == source]
-        found = inband_from_records([samples for samples, _ in mine], K1)
+        records = [result for job, result in zip(jobs, results) if job[0] == source]
+        found = inband_from_records([samples for samples, _ in records], K1)
         tolerance = power_tolerance(found["freedom"])
         ratio = found["white"] / expected
-        drawn = np.mean(np.concatenate([draws for _, draws in mine]) ** 2) / (spec["density"] ** 2 / (2 * spec["step"]))
+        nominal = spec["density"] ** 2 / (2 * spec["step"])
+        drawn = np.mean(np.concatenate([draws for _, draws in records]) ** 2) / nominal
         print(f"{source}_estimate_uvrms = {np.sqrt(expected) * 1e6:.1f}")
         print(f"{source}_transient_uvrms = {np.sqrt(found['white']) * 1e6:.1f}")
         print(f"{source}_periodogram_uvrms = {np.sqrt(found['periodogram']) * 1e6:.1f}")
@@ -170,15 +171,16 @@ def main() -> None:
         print(f"{source}_steps = {found['freedom'] + len(spec['seeds'])}")
         # power the seeds happened to draw over the nominal, which the power ratio carries
         print(f"{source}_draw_power_ratio = {drawn:.3f}")
+
         if source == "summing":
-            # Each step of x1 is one held current times a transimpedance. The circuit adds no noise
-            # of its own, so the fit finds it closely, and the estimate's referral implies another.
+            # Each step of x1 is one held current times a transimpedance, and the circuit itself is
+            # silent, so a fit finds it to a fraction of a percent whatever the seeds drew.
             band = np.geomspace(F_LOW, SIGNAL_BAND, 400)
-            referred = np.sqrt(expected / inband_variance(band, spec["density"] * np.sqrt(hold_shape(band,
-                                                                                                      spec["step"]))))
-            gains = [abs(step_gain(samples, draws)[0]) / K1 for samples, draws in mine]
-            print(f"summing_transimpedance_kohm = {np.mean(gains) / 1e3:.2f}")
-            print(f"summing_estimate_transimpedance_kohm = {referred / 1e3:.2f}")
+            source_power = inband_variance(band, spec["density"] * np.sqrt(hold_shape(band, spec["step"])))
+            fitted = np.mean([abs(step_gain(samples, draws)[0]) / K1 for samples, draws in records])
+            print(f"summing_transimpedance_kohm = {fitted / 1e3:.2f}")
+            print(f"summing_estimate_transimpedance_kohm = {np.sqrt(expected / source_power) / 1e3:.2f}")
+
         if not agrees(found["white"], expected, tolerance):
             failed.append(f"{source} power ratio {ratio:.3f} is outside 1 +- {tolerance:.3f}")
         # a white sequence of N steps has a lag-1 correlation within 3 / sqrt(N)

@@ -351,3 +351,17 @@ the phase-2 switch noise that the .noise counted again. The estimate read 1.5
 to 2.5 times high. It now sorts ngspice's noise sources by kind and refers
 each by its own path, as the noise document describes, and a clocked
 transient with seeded sources checks the referral.
+
+Noise check: 640-clock transients that did not finish
+-----------------------------------------------------
+The first ``make noise-check`` ran each source as one record of 640 clocks
+with a 0.25 ns PWL step throughout. Every PWL point is a breakpoint, so int1
+took about 1260 timepoints a clock at about 6 ms each, and neither run
+finished in an hour. The held current also started at its first random value
+in the operating point, where the summing node has no DC path, so a 20-clock
+trial began with x1 at -0.6 V differential. The check now runs four records
+of 64 steps per source, two at a time, from the settled voltages. The OTA
+source is on only from the end of p1 to just after p2 opens, the current is
+held for one clock and starts at zero, and the variance of the white steps
+replaces the periodogram as the main figure. One run takes about 34 CPU
+minutes.

@@ -124,7 +124,7 @@ def noise(run: Path, out: Path) -> None:
     axis.axvline(SIGNAL_BAND, color="grey", lw=0.5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input-referred nV/sqrt(Hz)")
-    axis.legend(fontsize=6)
+    axis.legend(fontsize=6, loc="upper right")
     finish(fig, f"int1 input-referred noise, estimate, {found['vn_uvrms']:.1f} uVrms in band", run,
            out / "noise.png")
 
