@@ -363,5 +363,5 @@ trial began with x1 at -0.6 V differential. The check now runs four records
 of 64 steps per source, two at a time, from the settled voltages. The OTA
 source is on only from the end of p1 to just after p2 opens, the current is
 held for one clock and starts at zero, and the variance of the white steps
-replaces the periodogram as the main figure. One run takes about 34 CPU
+replaces the periodogram as the main figure. One run takes about 35 CPU
 minutes.

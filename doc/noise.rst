@@ -102,8 +102,16 @@ current that made it. The circuit adds no noise of its own in a transient,
 so this transimpedance is found to a fraction of a percent, free of the
 scatter of the draws.
 
-Result at tt, 125 C, schematic (``make noise-check``, about 33 CPU minutes
-of ngspice and 34 in all):
+Some of the estimate is not covered. kT/C has no part in the check, because
+the switches are silent in a transient. Flicker noise has no source of its
+own. Most of it is OTA1's, and the OTA source covers that path down to DC as
+sampled noise, while the estimate takes flicker through the equivalent
+resistors, which also gives it gain 1 at low frequency. OTA noise during
+phase 1 is left out of the estimate and of the check alike.
+
+Result at tt, 125 C, schematic, from ``make noise-check``. Two runs gave the
+same figures and took 34.4 and 35.5 CPU minutes in all, the noise bench's own
+run included, and about 20 minutes of wall time each:
 
 .. list-table::
    :header-rows: 1
@@ -165,4 +173,5 @@ Results
      - 3.1
      - 54.5
 
-These are schematic estimates from ``signoff sim signoff/firsigma.toml noise``.
+These are schematic estimates from ``signoff sim signoff/firsigma.toml noise``
+at each corner. The runs made after the check gave the same figures.

@@ -80,7 +80,7 @@ followed by the pending list:
 Two longer runs sit outside CI. `make crossed` runs each block's short
 testbench at the crossed corners of process, supply, temperature and passives
 (results in `doc/crossed_corners.rst`), and `make noise-check` runs int1 with
-seeded noise sources against the noise estimate's referral (about 34 CPU
+seeded noise sources against the noise estimate's referral (about 35 CPU
 minutes, two ngspice runs at a time; results in `doc/noise.rst`).
 
 `signoff` is the project's sign-off tool. It is installed on the machine, is
