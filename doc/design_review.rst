@@ -188,9 +188,10 @@ says otherwise.
        sampled variance on the summing nodes with gain 1 over OSR, and
        in-band flicker and current noise with each side's sampling caps
        replaced by 1/(Cs fs). 52.6 to 54.5 uVrms at 125 C over the corners.
-     - ``noise`` (row ``noise``); ``test_noisesum`` with worked answers.
-       The transient check with seeded sources (``make noise-check``) has
-       not finished a run, pending row ``noise_check``.
+     - ``noise`` (row ``noise``); ``test_noisesum`` with worked answers;
+       ``make noise-check`` at tt, outside CI: seeded sources at OTA1's input
+       and into a summing node through clocked transients gave 1.03 and
+       1.15 times the power the referral predicts (tolerance 1 +- 0.27).
    * - C5
      - moderate
      - int1_settle took its final value after p2 had begun to fall, so its
