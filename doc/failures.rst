@@ -365,3 +365,32 @@ source is on only from the end of p1 to just after p2 opens, the current is
 held for one clock and starts at zero, and the variance of the white steps
 replaces the periodogram as the main figure. One run takes about 35 CPU
 minutes.
+
+Registered scrambler path: whole runs converge, at half as much CPU again
+-------------------------------------------------------------------------
+The fix was built a second time and run whole on the schematic, but it is not
+in the circuit. The strobe stayed on CLK's sharp falling edge, and three RC
+stages (29 kohm and 150 fF each) delayed both edges of the phase requests, so
+p1 ended 10.0 ns after the strobe at tt, 14.2 ns at ss_cold and 7.7 ns at
+ff_cold while p2 kept its 21.4 to 22.9 ns. The scrambler registered the
+thermometer on a logic clock 2.5 ns after the strobe, each DAC slice held its
+select bit in a pass-gate latch that was transparent in p1, and RST_N held the
+summing nodes at VCMI and shorted each integrator's outputs. Whole mod_dc runs
+(160 clocks) at ss_cold and ff_cold with -0.5 FS and at tt with -0.4375 FS
+converted within 0.102 % FS, with no select edge after p1 fell and the right
+count of selected elements at every check, and the ff_cold run that stops at
+2.0 us in the present circuit ran to the end. Both reset-recovery runs (2 mV
+in series with OTA1's input, and RST_N released before CLK starts) started up
+in 0.67 and 0.82 us.
+
+It stays out because of its cost. Over 40 clocks the circuit took 15.5 to
+17.0 s of CPU a clock against 10.3 to 10.5 s for the present one, run at the
+same time on the same machine. The three delay stages, the later select edges
+and the slice latches each add a cluster of timepoints. CI runs fourteen
+whole-modulator conversions in two waves on 8 cores and took 96 minutes with
+the present circuit, so the fix would take it to about 110 minutes, past the
+100 that leave a margin. One long RC stage (107 kohm) cost only 12.2 s a clock
+but stopped mod_dc at ss_cold with "timestep too small" at 0.258 us, while its
+slow node crossed the inverter's threshold, as the early-strobe lines did
+before. A delay that runs whole at no cost, or a cheaper step control, has to
+come first.
