@@ -207,11 +207,39 @@ XMT2 topn p1e vcmi vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 XMT3 topp p2 sump vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; about 200 ohm, 0.2 ns with the unit caps
 XMT4 topn p2 sumn vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; about 200 ohm, 0.2 ns with the unit caps
 
-* integrating caps, two halves a side
-XCIP1 sump x1p cap_cmim w=25.77u l=25.77u ; 1 pF half of Cint
-XCIP2 sump x1p cap_cmim w=25.77u l=25.77u ; 1 pF half of Cint
-XCIN1 sumn x1n cap_cmim w=25.77u l=25.77u ; 1 pF half of Cint
-XCIN2 sumn x1n cap_cmim w=25.77u l=25.77u ; 1 pF half of Cint
+* integrating caps, sixteen DAC units a side (2 pF), drawn in the DAC units' common-centroid array
+XCIP1 sump x1p cap_cmim w=9.075u l=9.075u ; the DAC unit, so that k1 is a ratio of units
+XCIP2 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP3 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP4 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP5 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP6 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP7 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP8 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP9 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP10 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP11 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP12 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP13 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP14 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP15 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP16 sump x1p cap_cmim w=9.075u l=9.075u
+XCIN1 sumn x1n cap_cmim w=9.075u l=9.075u ; the DAC unit, so that k1 is a ratio of units
+XCIN2 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN3 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN4 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN5 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN6 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN7 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN8 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN9 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN10 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN11 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN12 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN13 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN14 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN15 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN16 sumn x1n cap_cmim w=9.075u l=9.075u
 
 * wire loads
 XCW1 sump vssa cparasitic c=20f
