@@ -48,15 +48,6 @@ XM5 outn vbcn foldn vssa sg13_lv_nmos w=160u l=1.2u ng=20 as=54.4p ad=54.4p ps=3
 XM6 outp vbcn foldp vssa sg13_lv_nmos w=160u l=1.2u ng=20 as=54.4p ad=54.4p ps=320.7u pd=320.7u ; long for gain, short enough for the fold pole
 XM7 outn vbcp srcn vdda sg13_lv_pmos w=120u l=0.4u ng=20 as=40.8p ad=40.8p ps=240.7u pd=240.7u ; wide for a low Vdsat at ss_hot
 XM8 outp vbcp srcp vdda sg13_lv_pmos w=120u l=0.4u ng=20 as=40.8p ad=40.8p ps=240.7u pd=240.7u ; wide for a low Vdsat at ss_hot
-
-* wire loads
-XCW1 tail vssa cparasitic c=15f
-XCW2 foldn vssa cparasitic c=10f
-XCW3 foldp vssa cparasitic c=10f
-XCW4 outn vssa cparasitic c=20f
-XCW5 outp vssa cparasitic c=20f
-XCW6 ib vssa cparasitic c=10f
-XCW7 cmfb vssa cparasitic c=10f
 .ends ota1core
 
 * switched-capacitor CMFB of OTA1, refreshed in p1 and shared in p2
@@ -139,10 +130,6 @@ XMD4 late early vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps
 
 * The input switches and MI, MH1 have their gates on the boosted line. Their channels are
 * inverted whenever the line is high, so the oxide sees about 0.75 vdda, not the 1.9 V to the bulk.
-
-XCW1 boost vssa cparasitic c=20f
-XCW2 top vssa cparasitic c=5f
-XCW3 bot vssa cparasitic c=5f
 .ends bootstrap
 
 * one DAC element: a unit cap per side with its input and reference switches
@@ -177,9 +164,6 @@ XML11 dnn uppb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 XML12 dnn uppb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives a 2 um switch
 XML13 dnp upnb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives a 2 um switch
 XML14 dnp upnb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives a 2 um switch
-
-XCW1 botp vssa cparasitic c=5f
-XCW2 botn vssa cparasitic c=5f
 .ends dacslice
 
 * switched-capacitor network of int1 around OTA1
@@ -240,18 +224,6 @@ XCIN13 sumn x1n cap_cmim w=9.075u l=9.075u
 XCIN14 sumn x1n cap_cmim w=9.075u l=9.075u
 XCIN15 sumn x1n cap_cmim w=9.075u l=9.075u
 XCIN16 sumn x1n cap_cmim w=9.075u l=9.075u
-
-* wire loads
-XCW1 sump vssa cparasitic c=20f
-XCW2 sumn vssa cparasitic c=20f
-XCW3 topp vssa cparasitic c=30f
-XCW4 topn vssa cparasitic c=30f
-XCW5 x1p vssa cparasitic c=40f
-XCW6 x1n vssa cparasitic c=40f
-XCW7 p1 vssa cparasitic c=30f
-XCW8 p1b vssa cparasitic c=30f
-XCW9 p1e vssa cparasitic c=20f
-XCW10 p2 vssa cparasitic c=50f
 .ends int1sc
 
 * first integrator
@@ -260,5 +232,4 @@ XCW10 p2 vssa cparasitic c=50f
 xsc vinp vinn vrefp vrefn vcmi sump sumn x1p x1n sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 p1 p1b p1e p2 rst_n vdda vssa int1sc
 * The p-side summing node drives the inverting input, so x1p rises with vinp.
 xota sumn sump x1p x1n vcm p1 p1b p2 p2b ib vdda vssa ota1
-XCW1 p2b vssa cparasitic c=20f
 .ends int1
