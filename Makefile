@@ -5,7 +5,7 @@ VIN_FS ?= 0.5
 CORNER ?= tt
 ROOT := $(CURDIR)
 
-.PHONY: all setup cosim logic dc noise-check test clean crossed
+.PHONY: all setup cosim logic dc noise-check test clean crossed layout
 
 all: cosim
 
@@ -23,6 +23,16 @@ build/cosim/scrambler_cosim.so: rtl/scrambler_cosim.v rtl/scrambler.sv
 
 logic:
 	$(PYTHON) benches/logic_tb.py
+
+# int1 drawn from its schematic with the kit's PCells; the script needs KLayout's Python module
+PYTHON_EXE ?= python3
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.py analog/int1.sp python/firsigma/netlist.py
+	$(PYTHON_EXE) layout/int1.py $@
+
+doc/img/int1_layout.png: build/layout/int1.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # one DC conversion on transistors, e.g. make dc VIN_FS=-0.5 CORNER=tt
 dc: setup
@@ -46,7 +56,7 @@ noise-check: setup
 CONFIGS := signoff/firsigma.toml signoff/int1.toml
 
 # every configuration runs, and the target fails if any of them failed
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "pending rows (signoff/pending):"; cat signoff/pending; exit $$status

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Loop gain of an integrator's differential and common-mode loops, clocks held.
 
-Tian's probe breaks both loops at the OTA core outputs. The run fails unless
+Tian's probe breaks both loops at the OTA core outputs, on int1 taken whole
+(schematic or extracted layout) and on int2's split subcircuits. The run fails unless
 the held operating point puts the output common mode within 5 mV of VCM.
 Usage: loop_ac.py int1 | int2
 """
@@ -60,7 +61,7 @@ def main() -> None:
     work = run_dir(f"{block}_ac")
 
     for phase in BLOCKS[block]["phases"]:
-        common = common_deck(block, phase, vdd)
+        common = common_deck(block, phase, vdd, whole="probe" in BLOCKS[block])
         held = settle(work, common, vdd, phase)
         freq, loop_dm, loop_cm, ota_gain, cm_error = loop_gain(work, common, vdd, phase, held)
         dm_gain, dm_unity, dm_margin = margins(freq, loop_dm)

@@ -8,17 +8,17 @@ Usage: int1.py [out.gds]
 """
 import os
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
+sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python"), str(ROOT / "python")]
 
 import klayout.db as db  # noqa: E402
 
 sys.modules["pya"] = db
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from firsigma.netlist import flatten, read_subckts  # noqa: E402
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -51,57 +51,6 @@ def snap(value):
 
 def scale(value):
     return int(round(snap(value) * 1000))
-
-
-# netlist
-
-@dataclass
-class Device:
-    name: str
-    model: str
-    nets: list
-    params: dict = field(default_factory=dict)
-
-    def size(self, key):
-        text = self.params[key].lower().rstrip("u")
-        return float(text)
-
-
-def read_netlist(path):
-    subckts, current = {}, None
-    for raw in Path(path).read_text().splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = subckts[words[1]] = {"ports": words[2:], "lines": []}
-        elif keyword == ".ends":
-            current = None
-        elif current is not None:
-            current["lines"].append(words)
-    return subckts
-
-
-def flatten(subckts, name, nets, prefix="", out=None):
-    out = [] if out is None else out
-    sub = subckts[name]
-    local = dict(zip(sub["ports"], nets))
-
-    def net(node):
-        return local.setdefault(node, prefix + node)
-
-    for words in sub["lines"]:
-        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-        terminals = [word for word in words[1:] if "=" not in word]
-        model = terminals.pop()
-        path = prefix + words[0].lower()
-        if model in subckts:
-            flatten(subckts, model, [net(node) for node in terminals], path + "_", out)
-        else:
-            out.append(Device(path, model, [net(node) for node in terminals], params))
-    return out
 
 
 # drawing
@@ -173,8 +122,8 @@ def mos_unit(canvas, straps, device, x, fingers):
     """One PCell of the device at x (left edge of its active); returns the right edge."""
     drain, gate, source, _ = device.nets
     ng = int(device.params.get("ng", "1"))
-    width = device.size("w") / ng
-    length = device.size("l")
+    width = device.size_um("w") / ng
+    length = device.size_um("l")
     cell = canvas.pcell(MOS[device.model], {"w": f"{snap(width * fingers):.3f}u", "l": f"{length:.3f}u",
                                             "ng": fingers})
     canvas.place(cell, x, 0)
@@ -365,7 +314,7 @@ def unit_array(devices):
     """Common-centroid placement of the DAC units and Cint units in a 7 x 7 core with a dummy ring."""
     units = {"dacp": [], "dacn": [], "intp": [], "intn": []}
     for device in devices:
-        if device.model != "cap_cmim" or abs(device.size("w") - 9.075) > 1e-6:
+        if device.model != "cap_cmim" or abs(device.size_um("w") - 9.075) > 1e-6:
             continue
         top = device.nets[0]
         if "_xdac" in device.name:
@@ -408,9 +357,9 @@ def draw_caps(canvas, straps, devices, x0, y0):
 
     # the other caps, one column each
     for device in devices:
-        if device.model == "cap_cmim" and abs(device.size("w") - 9.075) > 1e-6:
-            size_other = device.size("w")
-            if abs(size_other - device.size("l")) > 1e-6:
+        if device.model == "cap_cmim" and abs(device.size_um("w") - 9.075) > 1e-6:
+            size_other = device.size_um("w")
+            if abs(size_other - device.size_um("l")) > 1e-6:
                 raise SystemExit(f"{device.name}: only square caps are drawn")
             x = cap_column(canvas, straps, size_other, x, y0, [tuple(device.nets)])
             top = max(top, y0 + size_other + CAP_ROW_GAP)
@@ -468,9 +417,13 @@ def draw_channel(canvas, straps, tracks, spans, base, ports):
 
 
 def build(out):
-    subckts = read_netlist(ROOT / "analog" / "int1.sp")
-    ports = subckts[TOP]["ports"]
-    devices = [d for d in flatten(subckts, TOP, ports) if d.model != "cparasitic"]
+    ports, elements = flatten(read_subckts((ROOT / "analog" / "int1.sp").read_text()), TOP)
+    devices = []
+    for element in elements:
+        if not element.name.lower().startswith("x_"):
+            raise SystemExit(f"{element.name} is no device of the kit")
+        element.name = element.name[2:]
+        devices.append(element)
     unknown = {d.model for d in devices} - set(MOS) - {"cap_cmim"}
     if unknown:
         raise SystemExit(f"no drawing for {', '.join(sorted(unknown))}")

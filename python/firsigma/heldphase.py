@@ -4,9 +4,14 @@ A transient with running clocks settles the integrator first. The held-phase
 deck then puts a 1 GH inductor in series with the settled voltage across each
 Cint and from the CMFB node to its settled value, so that the DC solution is
 the one the circuit really has. The OTA core and its CMFB are placed apart so
-that a probe at the core outputs breaks both loops.
+that a probe at the core outputs breaks both loops. A block that is simulated
+whole (int1, drawn) is flattened instead, and the devices that drive its
+outputs are moved onto the probe's side.
 """
+from pathlib import Path
+
 from firsigma.bench import BenchError, figures, require, run, signoff_inputs
+from firsigma.netlist import NetlistError, probed_subckt
 
 VCM = 0.6
 VCMI = 0.25
@@ -38,6 +43,13 @@ BLOCKS = {
         "network": "xsc vinp vinn vrefp_cell vrefn vcmi sump sumn fbp fbn {sel} p1 p1b p1e p2 vdda vdda 0 int1sc",
         "core": "ota1core",
         "cmfb": "ota1cmfb",
+        # int1 whole, schematic or extracted: the output cascodes of OTA1 move to amp_p and amp_n
+        "whole": "xint1 vinp vinn vrefp_cell vrefn vcm vcmi fbp fbn {sel} p1 p1b p1e p1eb p2 p2b p2e p2eb ib "
+                 "vdda vdda 0 amp_p amp_n sump sumn cmfb int1_probed",
+        "probe": {"top": "int1", "outputs": {"x1p": "amp_p", "x1n": "amp_n"},
+                  "gates": ("xota_xcore_vbcn", "xota_xcore_vbcp"),
+                  "widths_um": {"sg13_lv_nmos": 160.0, "sg13_lv_pmos": 120.0},
+                  "inner": ("sump", "sumn", "xota_cmfb")},
         "phases": ["p2", "p1"],
         # int2 and the adders sample x1 in p1 only, so in p2 x1 carries the route alone
         "load": {"p2": "xwire_p fbp 0 cparasitic c=30f\nxwire_n fbn 0 cparasitic c=30f",
@@ -61,10 +73,7 @@ BLOCKS = {
 COMMON = """.include {header}
 .include {netlist}
 
-{network}
-* The OTA core and its CMFB are placed apart, so the probe breaks both loops.
-xcore sumn sump amp_p amp_n cmfb bias ib vdda 0 {core}
-xcmfb fbp fbn cmfb vcm bias p1 p1b p2 p2b vdda 0 {cmfb}
+{circuit}
 {load}
 
 * Tian probe: + side on the feedback network, - side on the OTA output
@@ -114,12 +123,33 @@ def clocks(vdd, hold=None):
     return "\n".join(lines)
 
 
-def common_deck(block, phase, vdd, sel="vdda vdda vdda vdda 0 0 0 0"):
+SPLIT = """{network}
+* The OTA core and its CMFB are placed apart, so the probe breaks both loops.
+xcore sumn sump amp_p amp_n cmfb bias ib vdda 0 {core}
+xcmfb fbp fbn cmfb vcm bias p1 p1b p2 p2b vdda 0 {cmfb}"""
+
+
+def whole_circuit(spec, netlist, sel):
+    """The block flattened from the netlist file, its loops broken at the OTA core outputs."""
+    probe = spec["probe"]
+    try:
+        text = Path(netlist).read_text()
+        subckt = probed_subckt(text, probe["top"], "int1_probed", probe["outputs"], probe["gates"],
+                               probe["widths_um"], probe["inner"])
+    except (OSError, NetlistError) as error:
+        raise BenchError(f"no probed {probe['top']} from {netlist}: {error}") from error
+    return subckt + spec["whole"].format(sel=sel)
+
+
+def common_deck(block, phase, vdd, sel="vdda vdda vdda vdda 0 0 0 0", whole=False):
     """Netlist shared by the settling transient and the held-phase runs."""
     spec = BLOCKS[block]
     inputs = signoff_inputs()
-    return COMMON.format(header=inputs["header"], netlist=inputs["netlist"],
-                         network=spec["network"].format(sel=sel), core=spec["core"], cmfb=spec["cmfb"],
+    if whole:
+        circuit = whole_circuit(spec, inputs["netlist"], sel)
+    else:
+        circuit = SPLIT.format(network=spec["network"].format(sel=sel), core=spec["core"], cmfb=spec["cmfb"])
+    return COMMON.format(header=inputs["header"], netlist=inputs["netlist"], circuit=circuit,
                          load=spec["load"][phase], vdd=vdd, vcm=VCM, vcmi=VCMI)
 
 
