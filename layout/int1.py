@@ -31,6 +31,8 @@ TEXT = {"m3": (30, 25)}
 TOP = "int1"
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 SUPPLIES = ("vdda", "vssa")
+# nets that run between grounded Metal3 shields in the channel
+SHIELDED = ("xota_cmfb", "sump", "sumn", "xsc_topp", "xsc_topn", "x1p", "x1n")
 
 # rules used below (um)
 GRID = 0.005
@@ -40,7 +42,8 @@ STRAP = 0.2
 TRACK = 0.2
 TRACK_PITCH = 0.5
 SUPPLY_TRACK = 2.0
-DEVICE_GAP = 1.4
+DEVICE_GAP = 2.0
+SOURCE_BUS = (-0.55, -0.26)
 GROUP_GAP = 3.2
 TAP_LOW, TAP_HIGH = -1.5, -0.8
 
@@ -136,14 +139,23 @@ def mos_unit(canvas, straps, device, x, fingers):
     if len(stripes) != fingers + 1 or len(gates) != fingers:
         raise SystemExit(f"{device.name}: PCell gave {len(stripes)} stripes and {len(gates)} gates")
 
-    # source and drain stripes
-    # The pad reaches below short stripes to make the Metal1 area.
-    for index, (x0, y0, x1, y1) in enumerate(stripes):
-        centre = x + (x0 + x1) / 2
+    # Sources join on a Metal2 bus under the active and drains on one over it, so each
+    # terminal climbs to the channel on one strap and no source strap runs beside a drain strap.
+    sources = [x + (x0 + x1) / 2 for x0, _, x1, _ in stripes[0::2]]
+    drains = [x + (x0 + x1) / 2 for x0, _, x1, _ in stripes[1::2]]
+    for centre, (_, y0, _, _) in zip(sources, stripes[0::2]):
+        canvas.box("m1", centre - 0.08, SOURCE_BUS[0], centre + 0.08, y0 + 0.1)
+        canvas.box("m1", centre - VIA_PAD / 2, SOURCE_BUS[0], centre + VIA_PAD / 2, SOURCE_BUS[1])
+        canvas.square("via1", centre, sum(SOURCE_BUS) / 2, VIA)
+    source_x = x - 1.2
+    canvas.box("m2", source_x - STRAP / 2, SOURCE_BUS[0], sources[-1] + VIA_PAD / 2, SOURCE_BUS[1])
+    straps.add(source, source_x, SOURCE_BUS[0], "m2")
+    drain_top = max(y1 for _, _, _, y1 in stripes[1::2])
+    for centre, (_, _, _, y1) in zip(drains, stripes[1::2]):
         canvas.box("m1", centre - VIA_PAD / 2, y1 - 0.36, centre + VIA_PAD / 2, y1)
         canvas.square("via1", centre, y1 - VIA_PAD / 2, VIA)
-        canvas.box("m2", centre - VIA_PAD / 2, y1 - VIA_PAD, centre + VIA_PAD / 2, y1)
-        straps.add(source if index % 2 == 0 else drain, centre, y1 - VIA_PAD, "m2")
+    canvas.box("m2", drains[0] - VIA_PAD / 2, drain_top - VIA_PAD, drains[-1] + VIA_PAD / 2, drain_top)
+    straps.add(drain, drains[len(drains) // 2], drain_top - VIA_PAD, "m2")
 
     # gate bar and its contact on the left
     bar_low, bar_high = top + 0.25, top + 0.55
@@ -179,8 +191,8 @@ def tap_strip(canvas, straps, x0, x1, net, ntype):
 
 def draw_group(canvas, straps, group, x0):
     """Devices of one type and bulk side by side over their own tap strip."""
-    kind, bulk, units = group
-    x = x0 + 1.6
+    _, kind, bulk, units = group
+    x = x0 + 2.2
     top = 0.0
     for device, fingers in units:
         right, bar = mos_unit(canvas, straps, device, x, fingers)
@@ -209,7 +221,7 @@ def common_centroid(first, second):
 
 
 def floorplan(devices):
-    """Groups of (type, bulk, units) from left to right."""
+    """Groups of (section, type, bulk, units) from left to right."""
     by_name = {device.name: device for device in devices if device.model in MOS}
     used = set()
 
@@ -229,7 +241,7 @@ def floorplan(devices):
                     bulks.append(device.nets[3])
             for bulk in bulks:
                 members = [d for d in chosen if MOS[d.model] == kind and d.nets[3] == bulk]
-                groups.append((kind, bulk, [(d, int(d.params.get("ng", "1"))) for d in members]))
+                groups.append((prefix, kind, bulk, [(d, int(d.params.get("ng", "1"))) for d in members]))
         return groups
 
     core = "xota_xcore_"
@@ -240,21 +252,21 @@ def floorplan(devices):
     groups += sections_of("xsc_")
     groups += sections_of("xota_xcmfb_")
 
-    # OTA1 core: the ib mirror side by side, the pair in ABBA units, the sinks and cascodes by pairs
-    mirror = take([core + n for n in ("xmb0", "xmb1", "xmb3", "xmb7", "xm9", "xm0", "xm10", "xmb12")])
-    cascode_p = take([core + n for n in ("xm7", "xm8", "xmb1c", "xmb6")])
-    groups.append(("pmos", "vdda", [(d, int(d.params.get("ng", "1"))) for d in mirror + cascode_p]))
+    # OTA1 core: the pair in ABBA units next to the array, then cascodes ahead of the mirrors
     first, second = take([core + "xm1", core + "xm2"])
-    groups.append(("pmos", first.nets[3], common_centroid(split(first, 2), split(second, 2))))
+    groups.append((core, "pmos", first.nets[3], common_centroid(split(first, 2), split(second, 2))))
     replica = take([core + "xmb8", core + "xmb9"])
-    groups.append(("pmos", replica[0].nets[3], [(d, 1) for d in replica]))
-    sinks = take([core + n for n in ("xm3", "xm4", "xmb2", "xmb5", "xmb10", "xm5", "xm6", "xmb2c", "xmb11", "xmb4")])
-    groups.append(("nmos", "vssa", [(d, int(d.params.get("ng", "1"))) for d in sinks]))
+    groups.append((core, "pmos", replica[0].nets[3], [(d, 1) for d in replica]))
+    sinks = take([core + n for n in ("xm5", "xm6", "xmb2c", "xmb11", "xmb4", "xm3", "xm4", "xmb2", "xmb5", "xmb10")])
+    groups.append((core, "nmos", "vssa", [(d, int(d.params.get("ng", "1"))) for d in sinks]))
+    sources = take([core + n for n in ("xm7", "xm8", "xmb1c", "xmb6",
+                                       "xmb0", "xmb1", "xmb3", "xmb7", "xm9", "xm0", "xm10", "xmb12")])
+    groups.append((core, "pmos", "vdda", [(d, int(d.params.get("ng", "1"))) for d in sources]))
 
     left = sorted(set(by_name) - used)
     if left:
         raise SystemExit(f"not placed: {', '.join(left)}")
-    for kind, bulk, units in groups:
+    for _, kind, bulk, units in groups:
         if kind == "nmos" and bulk != "vssa":
             raise SystemExit(f"an NMOS bulk on {bulk}: only vssa taps the substrate")
     return groups
@@ -295,18 +307,26 @@ def cap_unit(canvas, straps, size, x, y, top_net, bottom_net, strap_x):
 
 
 def cap_column(canvas, straps, size, x, y, units):
-    """A column of equal caps, bottom to top; returns the x where the next column may start."""
-    needed = sum(1 if top == bottom else 2 for top, bottom in units)
+    """A column of equal caps, bottom to top; returns the x where the next column may start.
+
+    The top-plate straps come first, so the TopMetal1 tabs stay short, each between two
+    grounded straps, so that no summing or top-plate strap runs beside a driven one.
+    """
+    tops = sum(1 for top, bottom in units if top != bottom)
+    kinds = ["shield", "top"] * tops + ["shield"] * (tops > 0) + ["bottom"] * len(units)
     first = x + size + 0.6 + 0.6 + 0.31
-    positions = [first + STRAP_PITCH * k for k in range(needed)]
-    # top-plate straps first, so the TopMetal1 tabs stay short
-    tops = [positions.pop(0) for top, bottom in units if top != bottom]
+    positions = {kind: [] for kind in ("shield", "top", "bottom")}
+    for k, kind in enumerate(kinds):
+        positions[kind].append(first + STRAP_PITCH * k)
+    column_top = y + len(units) * (size + CAP_ROW_GAP) - CAP_ROW_GAP
+    for shield_x in positions["shield"]:
+        straps.add("vssa", shield_x, column_top, "m4")
     for row, (top_net, bottom_net) in enumerate(units):
-        strap_x = [positions.pop(0)]
+        strap_x = [positions["bottom"].pop(0)]
         if top_net != bottom_net:
-            strap_x.append(tops.pop(0))
+            strap_x.append(positions["top"].pop(0))
         cap_unit(canvas, straps, size, x, y + row * (size + CAP_ROW_GAP), top_net, bottom_net, strap_x)
-    last = first + STRAP_PITCH * (needed - 1)
+    last = first + STRAP_PITCH * (len(kinds) - 1)
     return last + 0.31 + 0.6 + 0.6 + 1.0
 
 
@@ -343,33 +363,45 @@ def unit_array(devices):
     return grid
 
 
-def draw_caps(canvas, straps, devices, x0, y0):
-    grid = unit_array(devices)
+def draw_caps(canvas, straps, devices, starts):
+    """The unit array over the top-plate switches and OTA1, each bootstrap cap over its bootstrap."""
+    others = {}
+    for device in devices:
+        if device.model == "cap_cmim" and abs(device.size_um("w") - 9.075) > 1e-6:
+            if abs(device.size_um("w") - device.size_um("l")) > 1e-6:
+                raise SystemExit(f"{device.name}: only square caps are drawn")
+            section = next(prefix for prefix in ("xsc_xbootp_", "xsc_xbootn_", "xota_xcmfb_")
+                           if device.name.startswith(prefix))
+            others.setdefault(section, []).append(device)
+
     size = 9.075
-    x = x0
+    x = 0.0
+    top = 9 * (size + CAP_ROW_GAP)
+    for section in ("xsc_xbootp_", "xsc_xbootn_"):
+        x = max(x, starts[section])
+        for device in others.pop(section):
+            x = cap_column(canvas, straps, device.size_um("w"), x, 0.0, [tuple(device.nets)])
+
+    grid = unit_array(devices)
+    x = max(x, starts["xsc_"] - 40.0)
     for i in range(-4, 5):
         column = []
         for j in range(-4, 5):
             device = grid.get((i, j))
             column.append(("vssa", "vssa") if device is None else tuple(device.nets))
-        x = cap_column(canvas, straps, size, x, y0, column)
-    top = y0 + 9 * (size + CAP_ROW_GAP)
+        x = cap_column(canvas, straps, size, x, 0.0, column)
 
-    # the other caps, one column each
-    for device in devices:
-        if device.model == "cap_cmim" and abs(device.size_um("w") - 9.075) > 1e-6:
-            size_other = device.size_um("w")
-            if abs(size_other - device.size_um("l")) > 1e-6:
-                raise SystemExit(f"{device.name}: only square caps are drawn")
-            x = cap_column(canvas, straps, size_other, x, y0, [tuple(device.nets)])
-            top = max(top, y0 + size_other + CAP_ROW_GAP)
+    for device in others.pop("xota_xcmfb_"):
+        x = cap_column(canvas, straps, device.size_um("w"), x, 0.0, [tuple(device.nets)])
+    if others:
+        raise SystemExit(f"caps with no place: {others}")
     return x, top
 
 
 # channel
 
 def assign_tracks(straps, ports):
-    """Track y for each net: supplies first, then the others packed by their span."""
+    """Track y for each net: supplies, then shielded nets, then the others packed by their span."""
     spans = {}
     for net, x, _, _ in straps.items:
         low, high = spans.get(net, (x, x))
@@ -384,8 +416,19 @@ def assign_tracks(straps, ports):
     for net in SUPPLIES:
         tracks[net] = y + SUPPLY_TRACK / 2
         y += SUPPLY_TRACK + 0.5
+
+    shielded = [net for net in SHIELDED if net in spans]
+    shields = []
+    for k in range(len(shielded) + 1):
+        around = [spans[net] for net in shielded[max(k - 1, 0):k + 1]]
+        shields.append((y + TRACK / 2, min(low for low, _ in around), max(high for _, high in around)))
+        y += TRACK_PITCH
+        if k < len(shielded):
+            tracks[shielded[k]] = y + TRACK / 2
+            y += TRACK_PITCH
+
     lanes = []
-    for net in sorted((n for n in spans if n not in SUPPLIES), key=lambda n: spans[n]):
+    for net in sorted((n for n in spans if n not in SUPPLIES and n not in shielded), key=lambda n: spans[n]):
         low, high = spans[net]
         for lane, end in enumerate(lanes):
             if end + 0.6 < low:
@@ -396,7 +439,28 @@ def assign_tracks(straps, ports):
             lane = len(lanes) - 1
         tracks[net] = y + TRACK / 2 + lane * TRACK_PITCH
     height = y + len(lanes) * TRACK_PITCH + 0.3
-    return tracks, spans, height
+    return tracks, spans, shields, height
+
+
+def draw_shields(canvas, straps, shields, ground_y, ground_span, base):
+    """Shield lines, each tied down to the vssa track on Metal4 every 50 um or so."""
+    taken = [x for _, x, _, metal in straps.items if metal == "m4"]
+    for y, low, high in shields:
+        canvas.box("m3", low, base + y - TRACK / 2, high, base + y + TRACK / 2)
+        low, high = max(low, ground_span[0]), min(high, ground_span[1])
+        count = max(2, int((high - low) / 50.0) + 1)
+        for k in range(count):
+            wanted = snap(low + 1.0 + (high - low - 2.0) * k / (count - 1))
+            trials = (wanted + 0.5 * step * sign for step in range(200) for sign in (1, -1))
+            x = next((x for x in trials if low + 0.3 <= x <= high - 0.3
+                      and all(abs(x - other) >= 0.8 for other in taken)), None)
+            if x is None:
+                raise SystemExit(f"no room for a shield tie at y {y:.2f}")
+            x = snap(x)
+            taken.append(x)
+            canvas.box("m4", x - STRAP / 2, base + ground_y - VIA / 2 - 0.05, x + STRAP / 2, base + y + VIA / 2 + 0.05)
+            canvas.square("via3", x, base + ground_y, VIA)
+            canvas.square("via3", x, base + y, VIA)
 
 
 def draw_channel(canvas, straps, tracks, spans, base, ports):
@@ -433,7 +497,9 @@ def build(out):
 
     x = 0.0
     row_top = 0.0
+    starts = {}
     for group in floorplan(devices):
+        starts.setdefault(group[0], x)
         x, top = draw_group(canvas, below, group, x)
         row_top = max(row_top, top)
         x += GROUP_GAP
@@ -443,11 +509,11 @@ def build(out):
     array = canvas.layout.create_cell("int1_caps")
     canvas.target = array
     above = Straps()
-    caps_right, caps_top = draw_caps(canvas, above, devices, 0.0, 0.0)
+    caps_right, caps_top = draw_caps(canvas, above, devices, starts)
     canvas.target = canvas.top
     everything = Straps()
     everything.items = below.items + above.items
-    tracks, spans, height = assign_tracks(everything, ports)
+    tracks, spans, shields, height = assign_tracks(everything, ports)
 
     base = row_top + 1.5
     cap_base = base + height + 1.5
@@ -455,6 +521,7 @@ def build(out):
     everything.items = below.items + [(n, x, snap(y + cap_base), m) for n, x, y, m in above.items]
     caps_top += cap_base
     draw_channel(canvas, everything, tracks, spans, base, ports)
+    draw_shields(canvas, everything, shields, tracks["vssa"], spans["vssa"], base)
 
     out.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(out))

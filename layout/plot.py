@@ -25,9 +25,10 @@ def main():
     if KIT_LAYERS.is_file():
         view.load_layer_props(str(KIT_LAYERS))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
     height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+    view.resize(width, height)
+    view.zoom_fit()
     target.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(target), width, height)
     print(f"{target}: {width} x {height} px")
