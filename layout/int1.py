@@ -44,6 +44,7 @@ VIA_PAD = 0.29
 STRAP = 0.2
 TRACK = 0.2
 TRACK_PITCH = 0.5
+SHIELD_PITCH = 1.0
 SUPPLY_TRACK = 2.0
 DEVICE_GAP = 2.0
 SOURCE_BUS = (-0.55, -0.26)
@@ -255,16 +256,19 @@ def floorplan(devices):
     groups += sections_of("xsc_")
     groups += sections_of("xota_xcmfb_")
 
-    # OTA1 core: the pair in ABBA units next to the array, then cascodes ahead of the mirrors
+    # OTA1 core: the pair in ABBA units, then the fold sinks and both cascode pairs next to each
+    # other to keep the fold and output nodes short, then the ib and vbn mirror families
+    def whole(names):
+        return [(d, int(d.params.get("ng", "1"))) for d in take([core + n for n in names])]
+
     first, second = take([core + "xm1", core + "xm2"])
     groups.append((core, "pmos", first.nets[3], common_centroid(split(first, 2), split(second, 2))))
     replica = take([core + "xmb8", core + "xmb9"])
     groups.append((core, "pmos", replica[0].nets[3], [(d, 1) for d in replica]))
-    sinks = take([core + n for n in ("xm5", "xm6", "xmb2c", "xmb11", "xmb4", "xm3", "xm4", "xmb2", "xmb5", "xmb10")])
-    groups.append((core, "nmos", "vssa", [(d, int(d.params.get("ng", "1"))) for d in sinks]))
-    sources = take([core + n for n in ("xm7", "xm8", "xmb1c", "xmb6",
-                                       "xmb0", "xmb1", "xmb3", "xmb7", "xm9", "xm0", "xm10", "xmb12")])
-    groups.append((core, "pmos", "vdda", [(d, int(d.params.get("ng", "1"))) for d in sources]))
+    groups.append((core, "nmos", "vssa", whole(("xm3", "xm4", "xm5", "xm6"))))
+    groups.append((core, "pmos", "vdda", whole(("xm7", "xm8", "xm9", "xm10", "xmb0", "xmb1", "xmb3", "xmb7",
+                                                "xm0", "xmb12", "xmb1c", "xmb6"))))
+    groups.append((core, "nmos", "vssa", whole(("xmb2", "xmb5", "xmb10", "xmb2c", "xmb11", "xmb4"))))
 
     left = sorted(set(by_name) - used)
     if left:
@@ -279,10 +283,13 @@ def floorplan(devices):
 
 CAP_ROW_GAP = 2.0
 STRAP_PITCH = 0.6
+TOP_PITCH = 1.0
 
 
-def cap_unit(canvas, straps, size, x, y, top_net, bottom_net, strap_x):
-    """One cmim at (x, y) with tabs into the gap on its right; strap_x gives the strap positions."""
+def cap_unit(canvas, size, x, y, bottom_x, top_x):
+    """One cmim at (x, y) with tabs to its straps in the gap on its right; top_x None ties a dummy.
+
+    Returns the heights of the bottom and top vias on the straps."""
     cell = canvas.pcell("cmim", {"w": f"{size:.3f}u", "l": f"{size:.3f}u"})
     canvas.place(cell, x, y)
     plate_edge = x + size + 0.6
@@ -291,45 +298,51 @@ def cap_unit(canvas, straps, size, x, y, top_net, bottom_net, strap_x):
     top_y = y + plate[3] - 0.82
 
     # bottom plate, Metal5 tab
-    bottom_x = strap_x.pop(0)
     canvas.box("m5", plate_edge - 0.1, bottom_y - 0.15, bottom_x + 0.15, bottom_y + 0.15)
     via_stack(canvas, bottom_x, bottom_y, 4, 5)
-    straps.add(bottom_net, bottom_x, bottom_y + 0.145, "m4")
 
     # top plate, TopMetal1 tab onto a Metal5 island, or onto the plate's own tab for a dummy
-    if top_net == bottom_net:
+    if top_x is None:
         island_x = plate_edge + 0.6
         canvas.box("m5", plate_edge - 0.1, top_y - 0.31, island_x + 0.31, top_y + 0.31)
     else:
-        island_x = strap_x.pop(0)
+        island_x = top_x
         canvas.square("m5", island_x, top_y, 0.62)
         via_stack(canvas, island_x, top_y, 4, 5)
-        straps.add(top_net, island_x, top_y + 0.145, "m4")
     canvas.square("topvia1", island_x, top_y, 0.42)
     canvas.box("tm1", x + plate[2] - 1.0, top_y - 0.82, island_x + 0.82, top_y + 0.82)
+    return bottom_y, top_y
 
 
 def cap_column(canvas, straps, size, x, y, units):
     """A column of equal caps, bottom to top; returns the x where the next column may start.
 
-    The top-plate straps come first, so the TopMetal1 tabs stay short, each between two
-    grounded straps, so that no summing or top-plate strap runs beside a driven one.
+    The units of a column share one strap per net. The top-plate straps come first, so the
+    TopMetal1 tabs stay short, each between two grounded straps, so that no summing or
+    top-plate strap runs beside a driven one.
     """
-    tops = sum(1 for top, bottom in units if top != bottom)
-    kinds = ["shield", "top"] * tops + ["shield"] * (tops > 0) + ["bottom"] * len(units)
+    top_nets = list(dict.fromkeys(top for top, bottom in units if top != bottom))
+    bottom_nets = list(dict.fromkeys(bottom for top, bottom in units))
     first = x + size + 0.6 + 0.6 + 0.31
-    positions = {kind: [] for kind in ("shield", "top", "bottom")}
-    for k, kind in enumerate(kinds):
-        positions[kind].append(first + STRAP_PITCH * k)
-    column_top = y + len(units) * (size + CAP_ROW_GAP) - CAP_ROW_GAP
-    for shield_x in positions["shield"]:
-        straps.add("vssa", shield_x, column_top, "m4")
+    shields = [first + 2 * k * TOP_PITCH for k in range(len(top_nets) + 1)] if top_nets else []
+    top_x = {net: first + (2 * k + 1) * TOP_PITCH for k, net in enumerate(top_nets)}
+    start = shields[-1] + TOP_PITCH if shields else first
+    bottom_x = {net: start + k * STRAP_PITCH for k, net in enumerate(bottom_nets)}
+
+    reach = {}
     for row, (top_net, bottom_net) in enumerate(units):
-        strap_x = [positions["bottom"].pop(0)]
-        if top_net != bottom_net:
-            strap_x.append(positions["top"].pop(0))
-        cap_unit(canvas, straps, size, x, y + row * (size + CAP_ROW_GAP), top_net, bottom_net, strap_x)
-    last = first + STRAP_PITCH * (len(kinds) - 1)
+        dummy = top_net == bottom_net
+        low, high = cap_unit(canvas, size, x, y + row * (size + CAP_ROW_GAP), bottom_x[bottom_net],
+                             None if dummy else top_x[top_net])
+        reach[(bottom_net, bottom_x[bottom_net])] = low + 0.145
+        if not dummy:
+            reach[(top_net, top_x[top_net])] = high + 0.145
+    for (net, strap_x), strap_y in reach.items():
+        straps.add(net, strap_x, strap_y, "m4")
+    column_top = y + len(units) * (size + CAP_ROW_GAP) - CAP_ROW_GAP
+    for shield_x in shields:
+        straps.add("vssa", shield_x, column_top, "m4")
+    last = max(bottom_x.values())
     return last + 0.31 + 0.6 + 0.6 + 1.0
 
 
@@ -386,7 +399,7 @@ def draw_caps(canvas, straps, devices, starts):
             x = cap_column(canvas, straps, device.size_um("w"), x, 0.0, [tuple(device.nets)])
 
     grid = unit_array(devices)
-    x = max(x, starts["xsc_"] - 40.0)
+    x = max(x, starts["xsc_"])
     for i in range(-4, 5):
         column = []
         for j in range(-4, 5):
@@ -425,10 +438,10 @@ def assign_tracks(straps, ports):
     for k in range(len(shielded) + 1):
         around = [spans[net] for net in shielded[max(k - 1, 0):k + 1]]
         shields.append((y + TRACK / 2, min(low for low, _ in around), max(high for _, high in around)))
-        y += TRACK_PITCH
+        y += SHIELD_PITCH
         if k < len(shielded):
             tracks[shielded[k]] = y + TRACK / 2
-            y += TRACK_PITCH
+            y += SHIELD_PITCH
 
     lanes = []
     for net in sorted((n for n in spans if n not in SUPPLIES and n not in shielded), key=lambda n: spans[n]):
