@@ -254,10 +254,9 @@ def floorplan(devices):
         groups += sections_of(f"xsc_xdac{slice_index}_")
     groups += sections_of("xsc_xbootn_")
     groups += sections_of("xsc_")
-    groups += sections_of("xota_xcmfb_")
 
-    # OTA1 core: the pair in ABBA units, then the fold sinks and both cascode pairs next to each
-    # other to keep the fold and output nodes short, then the ib and vbn mirror families
+    # OTA1: the pair in ABBA units next to the top-plate switches, the output cascodes after it,
+    # then the CMFB, the fold sinks with the vbn family, and the ib family
     def whole(names):
         return [(d, int(d.params.get("ng", "1"))) for d in take([core + n for n in names])]
 
@@ -265,10 +264,12 @@ def floorplan(devices):
     groups.append((core, "pmos", first.nets[3], common_centroid(split(first, 2), split(second, 2))))
     replica = take([core + "xmb8", core + "xmb9"])
     groups.append((core, "pmos", replica[0].nets[3], [(d, 1) for d in replica]))
-    groups.append((core, "nmos", "vssa", whole(("xm3", "xm4", "xm5", "xm6"))))
-    groups.append((core, "pmos", "vdda", whole(("xm7", "xm8", "xm9", "xm10", "xmb0", "xmb1", "xmb3", "xmb7",
-                                                "xm0", "xmb12", "xmb1c", "xmb6"))))
-    groups.append((core, "nmos", "vssa", whole(("xmb2", "xmb5", "xmb10", "xmb2c", "xmb11", "xmb4"))))
+    groups.append((core, "nmos", "vssa", whole(("xm5", "xm6"))))
+    groups.append((core, "pmos", "vdda", whole(("xm7", "xm8"))))
+    groups += sections_of("xota_xcmfb_")
+    groups.append((core, "nmos", "vssa", whole(("xm3", "xm4", "xmb2", "xmb5", "xmb10", "xmb2c", "xmb11", "xmb4"))))
+    groups.append((core, "pmos", "vdda", whole(("xm9", "xm10", "xmb0", "xmb1", "xmb3", "xmb7", "xm0", "xmb12",
+                                                "xmb1c", "xmb6"))))
 
     left = sorted(set(by_name) - used)
     if left:
@@ -317,33 +318,36 @@ def cap_unit(canvas, size, x, y, bottom_x, top_x):
 def cap_column(canvas, straps, size, x, y, units):
     """A column of equal caps, bottom to top; returns the x where the next column may start.
 
-    The units of a column share one strap per net. The top-plate straps come first, so the
-    TopMetal1 tabs stay short, each between two grounded straps, so that no summing or
-    top-plate strap runs beside a driven one.
+    The units of a column share one strap per net. The top-plate straps and Cint's output
+    straps come first, so the TopMetal1 tabs stay short, each between two grounded straps,
+    so that none of them runs beside a driven strap or the other side's.
     """
     top_nets = list(dict.fromkeys(top for top, bottom in units if top != bottom))
     bottom_nets = list(dict.fromkeys(bottom for top, bottom in units))
+    guarded = top_nets + [net for net in bottom_nets if net in SHIELDED]
     first = x + size + 0.6 + 0.6 + 0.31
-    shields = [first + 2 * k * TOP_PITCH for k in range(len(top_nets) + 1)] if top_nets else []
-    top_x = {net: first + (2 * k + 1) * TOP_PITCH for k, net in enumerate(top_nets)}
+    shields = [first + 2 * k * TOP_PITCH for k in range(len(guarded) + 1)] if guarded else []
+    position = {net: first + (2 * k + 1) * TOP_PITCH for k, net in enumerate(guarded)}
     start = shields[-1] + TOP_PITCH if shields else first
-    bottom_x = {net: start + k * STRAP_PITCH for k, net in enumerate(bottom_nets)}
+    for net in bottom_nets:
+        if net not in position:
+            position[net] = start
+            start += STRAP_PITCH
 
     reach = {}
     for row, (top_net, bottom_net) in enumerate(units):
         dummy = top_net == bottom_net
-        low, high = cap_unit(canvas, size, x, y + row * (size + CAP_ROW_GAP), bottom_x[bottom_net],
-                             None if dummy else top_x[top_net])
-        reach[(bottom_net, bottom_x[bottom_net])] = low + 0.145
+        low, high = cap_unit(canvas, size, x, y + row * (size + CAP_ROW_GAP), position[bottom_net],
+                             None if dummy else position[top_net])
+        reach[(bottom_net, position[bottom_net])] = low + 0.145
         if not dummy:
-            reach[(top_net, top_x[top_net])] = high + 0.145
+            reach[(top_net, position[top_net])] = high + 0.145
     for (net, strap_x), strap_y in reach.items():
         straps.add(net, strap_x, strap_y, "m4")
     column_top = y + len(units) * (size + CAP_ROW_GAP) - CAP_ROW_GAP
     for shield_x in shields:
         straps.add("vssa", shield_x, column_top, "m4")
-    last = max(bottom_x.values())
-    return last + 0.31 + 0.6 + 0.6 + 1.0
+    return max(position.values()) + 0.31 + 0.6 + 0.6 + 1.0
 
 
 def unit_array(devices):
