@@ -351,3 +351,42 @@ the phase-2 switch noise that the .noise counted again. The estimate read 1.5
 to 2.5 times high. It now sorts ngspice's noise sources by kind and refers
 each by its own path, as the noise document describes, and a clocked
 transient with seeded sources checks the referral.
+
+int1 layout: wire loads refused by LVS
+--------------------------------------
+LVS refuses the kit's ``cparasitic`` in a schematic as an ideal element that
+cannot be drawn, so the estimated wire loads of every subcircuit under
+``int1`` have left ``analog/int1.sp``. The extracted netlist now carries the
+wiring instead.
+
+int1 layout: first DRC
+----------------------
+The first drawing broke two rules. The Metal1 pad on a 0.3 um finger's stripe
+was under the 0.09 um2 minimum area, so the pad now reaches 0.36 um down the
+stripe. The TopMetal1 tab of a cap that is not a unit left a narrow notch
+against the plate, so the tab now takes its height from the PCell's own
+TopMetal1 plate.
+
+int1 extracted: output common mode off by 70 mV
+-----------------------------------------------
+In the first extraction every net had a plain Metal3 track, and the int1_ac
+settling transient at tt put the output common mode 70.2 mV from VCM in
+phase 2, against 5 mV allowed. The CMFB node ran beside clock tracks, with
+46 fF from p1b and 24 fF from the boosted gate line boostp against about
+3.4 pF on the node, and the summing nodes had 231 fF between them. Grounded
+shields around the CMFB, summing, top-plate and output tracks brought the
+error to -7.3 mV. The rest came from the CMFB's refresh-cap nodes, which had
+up to 17 fF from DAC bottom plates. With those nodes and vbn shielded as well,
+the error was -0.42 mV in phase 2 and 0.23 mV in phase 1 at tt.
+
+int1 extracted: loop crossover near half the schematic's
+--------------------------------------------------------
+With every MIM unit on its own strap between shields 0.4 um away, sump
+carried 0.50 pF of wiring and x1p 0.39 pF, and the differential crossover in
+phase 2 fell from 176 MHz (schematic) to 93 MHz at tt. The units of a MIM
+column now share one strap per net, the shields are 0.8 um from the guarded
+nets, the output cascodes, the CMFB switches and the input pair sit next to
+each other, and Cint's output straps are shielded from each other. That took
+sump to 0.24 pF and x1p to 0.23 pF. The crossover is still lower than the
+schematic's (see the layout document), which int1's settling has not yet been
+checked against.

@@ -1,0 +1,128 @@
+int1 layout
+===========
+
+int1 is drawn by a script, ``layout/int1.py``, from the kit's PCells. The
+script reads ``analog/int1.sp``, flattens it with the same code that the
+loop-gain testbench uses (``python/firsigma/netlist.py``), and takes every
+connection from there, so the layout and the schematic cannot drift apart.
+Placement is the script's own and is computed from coordinates. ``make layout``
+writes ``build/layout/int1.gds`` (GDS is never committed), and
+``layout/plot.py`` draws the picture below from it.
+
+.. image:: img/int1_layout.png
+   :alt: int1 layout, transistor row at the bottom, Metal3 channel, MIM array on top
+
+Floorplan
+---------
+
+The block is one row of transistors under a channel of horizontal Metal3
+tracks, with the MIM caps above the channel. The row holds, from left to
+right:
+
+#. the p-side bootstrap, the eight DAC slices and the n-side bootstrap
+#. the top-plate switches (MT1 to MT4)
+#. OTA1's input pair and the sink reference's pair copies (MB8, MB9)
+#. the output cascodes (M5 to M8)
+#. the CMFB switches
+#. the fold sinks (M3, M4) with the vbn family, and the ib family
+
+The unit array sits over the top-plate switches, the input pair and the output
+cascodes, so that the summing, top-plate and output nodes stay short. Each
+bootstrap cap sits over its bootstrap, and the CMFB caps follow the array over
+the CMFB switches.
+
+Within a section the devices are grouped by type and bulk. A group stands on
+its own tap strip (p+ for NMOS, n+ in the group's n-well for PMOS), which is
+tied to the bulk net at both ends. Every NMOS bulk is vssa, the only net that
+taps the substrate. The PMOS wells are vdda, except the input pair (tail), the
+sink reference's pair copies (rtail) and the bootstrap switches MT and MG (the
+boosted top node of their own bootstrap).
+
+.. list-table:: Use of the layers
+   :header-rows: 1
+
+   * - Layer
+     - Use
+   * - Metal1
+     - PCell source and drain stripes, tap strips, gate contacts
+   * - Metal2
+     - a source bus under each device and a drain bus over it, and one
+       vertical strap each for source, drain and gate up to the channel
+   * - Metal3
+     - one track for each net in the channel, packed by span; vdda and vssa
+       are 2 um wide
+   * - Metal4
+     - straps from the MIM caps down to the channel, grounded shields and
+       their ties to vssa
+   * - Metal5, TopMetal1
+     - MIM bottom and top plates
+
+A source strap leaves from the left end of its bus and a drain strap from the
+middle of its bus, so no strap of a device runs beside one of another net of
+the same device for the height of the channel. The gates of a device are
+joined by a poly bar over the active area, with one contact at its left end.
+
+Matching
+--------
+
+The sixteen DAC units (eight a side) and Cint, drawn as sixteen units of the
+same 9.075 um cap a side, are one 7 x 7 array inside a ring of dummies. The
+centre unit is a dummy too. Units are dealt to the four groups (DAC p, DAC n,
+Cint p, Cint n) in mirror pairs about the centre, nearest pairs first, so
+that each group's centroid is exactly the centre of the array. The schematic
+lists Cint as the same sixteen units, so that LVS compares like with like and
+k1 is a ratio of units. Every dummy has both plates on vssa.
+
+The input pair is drawn in two-finger units, twelve a side, in ABBA order. The
+mirror families stand side by side with every PCell in the same orientation:
+the ib family (M9, M10, MB0, MB1, MB3, MB7, M0, MB12) in one group, and the
+fold sinks with the vbn family (M3, M4, MB2, MB5, MB10) in another. The
+cascodes M5 and M6, and M7 and M8, stand in pairs next to each other.
+
+Shielding
+---------
+
+A first extraction showed that the wiring, not the devices, set the CMFB's
+accuracy and the loop's speed (see the failure notes). We therefore run the
+sensitive nets on their own tracks between grounded Metal3 shields, at 0.8 um
+from each shield, at the bottom of the channel. Each shield is tied down to the
+vssa track on Metal4 about every 50 um. The shielded nets are:
+
+- sump, sumn, topp, topn, x1p and x1n (summing, top-plate and output nodes)
+- cmfb, vbn and the four floating nodes of the CMFB's refresh caps
+
+In the MIM array each net has one strap per column, and every top-plate strap
+and every strap of Cint's output plates (x1p, x1n) runs between two grounded
+Metal4 straps.
+
+Ports
+-----
+
+Every port of ``int1`` is labelled on its Metal3 track at the left end of the
+track (pin box on 30/2, text on 30/25). p1eb, p2e, p2eb and rst_n reach no
+device in int1, and are short labelled tracks.
+
+Checks and figures
+------------------
+
+``signoff run signoff/int1.toml`` runs DRC (the kit's KLayout deck), LVS
+(Magic and netgen), the extraction with capacitance only, and the int1_ac
+testbench on the extracted netlist at the four corners. While drawing,
+``signoff extract signoff/int1.toml int1`` writes ``build/extracted/int1.spice``
+in seconds.
+
+The block is 1258 x 162 um, 0.204 mm2 (AREA). The row is 15 um high, the
+channel 45 um and the MIM band 99 um.
+
+RESULTS
+
+Limits of this first cut
+------------------------
+
+- The block is long and flat (about 8 to 1), because every transistor is in
+  one row. A second row would halve the length.
+- Only capacitance is extracted, so the resistance of the long tracks
+  (including the 2 um supply tracks) is not simulated.
+- The shields add capacitance to ground on the nets they protect. On sump this
+  lowers the feedback factor, which is why the extracted loop is slower than
+  the schematic's.
