@@ -2,9 +2,9 @@
 """Layout of int1 from the kit's PCells, wired from the connections in analog/int1.sp.
 
 Every transistor stands in one row, grouped by type and bulk, under a channel of
-Metal3 tracks with one track a net. Source, drain and gate stripes reach their
-tracks on Metal2 from below and the MIM array reaches them on Metal4 from above.
-Usage: int1.py [out.gds]
+Metal3 tracks with one track a net. Each device's source, drain and gate reach
+their tracks on Metal2 from below, and the MIM array reaches them on Metal4 from
+above. Usage: int1.py [out.gds]
 """
 import os
 import sys
@@ -110,9 +110,6 @@ class Straps:
 
     def add(self, net, x, y, metal):
         self.items.append((net, snap(x), snap(y), metal))
-
-    def nets(self):
-        return {net for net, *_ in self.items}
 
 
 def via_stack(canvas, x, y, low, high):

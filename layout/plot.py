@@ -9,7 +9,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-KIT_LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+KIT_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
+KIT_LAYERS = KIT_TECH / "sg13g2.lyp"
 
 
 def main():

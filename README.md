@@ -94,11 +94,12 @@ signed off. A run that ends SIGNOFF OPEN has every failure on the pending list
 | folder | contents |
 |---|---|
 | `analog/` | one SPICE file per block (int1, int2, quantizer, clockgen, bias) and `modulator.sp`, which wires them with the scrambler |
+| `layout/` | the script that draws int1 from the kit's PCells (`make layout`, into `build/layout/`), and the plot of a GDS |
 | `rtl/` | the scrambler and its single-vector wrapper for d_cosim |
 | `benches/` | ngspice testbenches as Python command benches, and the logic testbench |
 | `python/firsigma/` | measurement code: decoding, loop gain, noise, settling, offsets |
 | `signoff/` | the two configurations, the locked limits copied in, and the pending list |
 | `tests/` | pytest cases of the measurement code, and planted faults in `faults/` |
-| `doc/` | datasheet, design review tables, design-failure notes, and notes on noise, device voltages and the crossed corners |
+| `doc/` | datasheet, design review tables, design-failure notes, the int1 layout, and notes on noise, device voltages and the crossed corners |
 
 Python packages are in `requirements.txt` and are installed by `make setup`.
