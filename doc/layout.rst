@@ -99,8 +99,31 @@ Ports
 -----
 
 Every port of ``int1`` is labelled on its Metal3 track at the left end of the
-track (pin box on 30/2, text on 30/25). p1eb, p2e, p2eb and rst_n reach no
-device in int1, and are short labelled tracks.
+track (pin box on 30/2, text on 30/25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Use in int1
+   * - vinp, vinn
+     - input, through the bootstrapped switches
+   * - vrefp, vrefn
+     - DAC references
+   * - vcm, vcmi
+     - output common-mode target of the CMFB, top-plate reset level
+   * - x1p, x1n
+     - integrator outputs
+   * - sel7 to sel0
+     - DAC element selects
+   * - p1, p1b, p1e, p2, p2b
+     - clock phases
+   * - p1eb, p2e, p2eb, rst_n
+     - no device in int1; each is a short labelled track
+   * - ib
+     - OTA1 bias current
+   * - vdda, vssa
+     - supplies; vssa is the only net that taps the substrate
 
 Checks and figures
 ------------------
@@ -111,10 +134,99 @@ testbench on the extracted netlist at the four corners. While drawing,
 ``signoff extract signoff/int1.toml int1`` writes ``build/extracted/int1.spice``
 in seconds.
 
-The block is 1258 x 162 um, 0.204 mm2 (AREA). The row is 15 um high, the
-channel 45 um and the MIM band 99 um.
+The block is 1258 x 162 um, 0.204 mm2 (int1.area_um2 = 204,176 in the run
+below). The row is 15 um high, the channel 45 um and the MIM band 99 um.
 
-RESULTS
+The run below is ``signoff run -j 2 signoff/int1.toml`` on commit 659f6c8
+(the layout as described here). It passed lock, DRC, LVS (290 devices and 28
+ports), the extraction (7,407 fF of wiring) and the planted fault, and met
+pm_int1_dm at every corner. Its spec check failed only because the pending row
+``int1:spec:pm_int1_dm`` is still listed while nothing fails under it. The run
+took 18.9 minutes, 35 minutes of CPU.
+
+.. list-table:: int1_ac at tt, schematic and extracted layout
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - Phase margin, differential, phase 2 (deg)
+     - 73.35
+     - 74.68
+   * - Phase margin, common mode, phase 2 (deg)
+     - 82.66
+     - 82.79
+   * - Crossover, differential, phase 2 (MHz)
+     - 176.3
+     - 127.5
+   * - Crossover, common mode, phase 2 (MHz)
+     - 68.7
+     - 55.9
+   * - Loop gain at DC, phase 2 (dB)
+     - 46.39
+     - 44.77
+   * - OTA1 gain in place (dB)
+     - 51.99
+     - 51.27
+   * - Phase margin, differential, phase 1 (deg)
+     - 71.62
+     - 72.79
+   * - Crossover, differential, phase 1 (MHz)
+     - 219.4
+     - 158.4
+   * - Output common mode from VCM, phase 2 / phase 1 (mV)
+     - 0.12 / 1.30
+     - 0.12 / -2.33
+
+The schematic column is ``signoff sim signoff/firsigma.toml int1_ac --corner
+tt`` on the schematic without its former wire loads. The extracted column is
+the tt run of the run above.
+
+.. list-table:: int1_ac on the extracted layout, every corner
+   :header-rows: 1
+
+   * - Corner
+     - PM diff. (deg)
+     - PM CM (deg)
+     - Crossover diff. (MHz)
+     - PM diff., phase 1 (deg)
+     - OTA1 gain (dB)
+   * - tt
+     - 74.68
+     - 82.79
+     - 127.5
+     - 72.79
+     - 51.27
+   * - ss_hot
+     - 75.70
+     - 82.72
+     - 98.3
+     - 74.87
+     - 46.08
+   * - ss_cold
+     - 78.89
+     - 90.74
+     - 135.7
+     - 75.34
+     - 39.63
+   * - ff_cold
+     - 73.46
+     - 83.84
+     - 152.9
+     - 70.21
+     - 53.67
+
+The extracted loop is slower than the schematic's, mostly because of the
+wiring on the summing nodes (0.24 pF each) and on x1 (0.23 pF), which lower the
+feedback factor and load the output.
+
+Note that the held operating points of the extracted layout are not
+symmetric. The testbench integrates for 30 clocks with no DAC feedback, and the
+small differences between the p and n wiring (for example 133 against 145 fF
+from sump and sumn to ground) walk x1 away from VCM differentially: x1p - x1n
+settles at -0.25 V at tt and +0.57 V at ss_cold, where it is 0 on the
+schematic. The loop is then measured at that output, which is why OTA1's gain
+reads 39.6 dB at ss_cold. In the modulator the DAC feedback holds x1 near VCM.
 
 Limits of this first cut
 ------------------------
