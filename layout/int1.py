@@ -245,28 +245,34 @@ def floorplan(devices):
                 groups.append((prefix, kind, bulk, [(d, int(d.params.get("ng", "1"))) for d in members]))
         return groups
 
+    def whole(names):
+        return [(d, int(d.params.get("ng", "1"))) for d in take(names)]
+
+    # The sixteen input switches stand beside their own bootstrap, away from their slices, so
+    # that each boosted gate line stays short: its wiring shares the boost cap's charge.
     core = "xota_xcore_"
-    groups = sections_of("xsc_xbootp_")
+    groups = []
+    for side in ("p", "n"):
+        groups += sections_of(f"xsc_xboot{side}_")
+        switches = [f"xsc_xdac{k}_xmi{side}" for k in range(8)]
+        groups.append((f"xsc_xboot{side}_", "nmos", "vssa", whole(switches)))
     for slice_index in range(8):
         groups += sections_of(f"xsc_xdac{slice_index}_")
-    groups += sections_of("xsc_xbootn_")
     groups += sections_of("xsc_")
 
     # OTA1: the pair in ABBA units next to the top-plate switches, the output cascodes after it,
     # then the CMFB, the fold sinks with the vbn family, and the ib family
-    def whole(names):
-        return [(d, int(d.params.get("ng", "1"))) for d in take([core + n for n in names])]
-
     first, second = take([core + "xm1", core + "xm2"])
     groups.append((core, "pmos", first.nets[3], common_centroid(split(first, 2), split(second, 2))))
     replica = take([core + "xmb8", core + "xmb9"])
     groups.append((core, "pmos", replica[0].nets[3], [(d, 1) for d in replica]))
-    groups.append((core, "nmos", "vssa", whole(("xm5", "xm6"))))
-    groups.append((core, "pmos", "vdda", whole(("xm7", "xm8"))))
+    groups.append((core, "nmos", "vssa", whole([core + n for n in ("xm5", "xm6")])))
+    groups.append((core, "pmos", "vdda", whole([core + n for n in ("xm7", "xm8")])))
     groups += sections_of("xota_xcmfb_")
-    groups.append((core, "nmos", "vssa", whole(("xm3", "xm4", "xmb2", "xmb5", "xmb10", "xmb2c", "xmb11", "xmb4"))))
-    groups.append((core, "pmos", "vdda", whole(("xm9", "xm10", "xmb0", "xmb1", "xmb3", "xmb7", "xm0", "xmb12",
-                                                "xmb1c", "xmb6"))))
+    groups.append((core, "nmos", "vssa", whole([core + n for n in ("xm3", "xm4", "xmb2", "xmb5", "xmb10", "xmb2c",
+                                                                    "xmb11", "xmb4")])))
+    groups.append((core, "pmos", "vdda", whole([core + n for n in ("xm9", "xm10", "xmb0", "xmb1", "xmb3", "xmb7",
+                                                                    "xm0", "xmb12", "xmb1c", "xmb6")])))
 
     left = sorted(set(by_name) - used)
     if left:
