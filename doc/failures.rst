@@ -404,3 +404,14 @@ each other, and Cint's output straps are shielded from each other. That took
 sump to 0.24 pF and x1p to 0.23 pF. The crossover is still lower than the
 schematic's (see the layout document), which int1's settling has not yet been
 checked against.
+
+int1 extracted: DAC step twice the schematic's
+----------------------------------------------
+With the input switches in their DAC slices, each boosted gate line ran
+across all eight slices and carried about 250 fF of wiring, against 20 fF
+estimated and a 500 fF boost cap. The input switches then sampled the input
+only partly in phase 1, and int1_settle at ss_cold (extracted int1, run from a
+configuration that differs from ``signoff/firsigma.toml`` only by int1's
+layout key) showed a DAC step of 0.56 to 0.62 V at x1 where the schematic
+gives 0.29 to 0.30 V. The input switches now stand beside their bootstrap,
+which brings each line to about 120 fF, a third of it to the input itself.

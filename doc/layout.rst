@@ -19,15 +19,18 @@ The block is one row of transistors under a channel of horizontal Metal3
 tracks, with the MIM caps above the channel. The row holds, from left to
 right:
 
-#. the p-side bootstrap, the eight DAC slices and the n-side bootstrap
+#. the p-side bootstrap with the eight p-side input switches, the same for
+   the n side, and the eight DAC slices (reference switches and drivers)
 #. the top-plate switches (MT1 to MT4)
 #. OTA1's input pair and the sink reference's pair copies (MB8, MB9)
 #. the output cascodes (M5 to M8)
 #. the CMFB switches
 #. the fold sinks (M3, M4) with the vbn family, and the ib family
 
-The unit array sits over the top-plate switches, the input pair and the output
-cascodes, so that the summing, top-plate and output nodes stay short. Each
+The input switches stand beside their bootstrap rather than in their slices,
+so that each boosted gate line is short. The unit array sits over the
+top-plate switches, the input pair and the output cascodes, so that the
+summing, top-plate and output nodes stay short. Each
 bootstrap cap sits over its bootstrap, and the CMFB caps follow the array over
 the CMFB switches.
 
