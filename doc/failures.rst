@@ -415,3 +415,8 @@ configuration that differs from ``signoff/firsigma.toml`` only by int1's
 layout key) showed a DAC step of 0.56 to 0.62 V at x1 where the schematic
 gives 0.29 to 0.30 V. The input switches now stand beside their bootstrap,
 which brings each line to about 120 fF, a third of it to the input itself.
+The same run then gave 0.50 and 0.53 V, so the fix is partial and the cause
+is not fully traced. The step is what a bottom plate gives when it keeps part
+of its last reference through phase 1, which points at the input switches'
+gate drive at ss_cold (the boost cap was sized against about 170 fF of line).
+This is open.
