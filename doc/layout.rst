@@ -137,15 +137,15 @@ testbench on the extracted netlist at the four corners. While drawing,
 ``signoff extract signoff/int1.toml int1`` writes ``build/extracted/int1.spice``
 in seconds.
 
-The block is 1258 x 162 um, 0.204 mm2 (int1.area_um2 = 204,176 in the run
+The block is 1266 x 161 um, 0.204 mm2 (int1.area_um2 = 204,305 in the run
 below). The row is 15 um high, the channel 45 um and the MIM band 99 um.
 
-The run below is ``signoff run -j 2 signoff/int1.toml`` on commit 659f6c8
+The run below is ``signoff run -j 2 signoff/int1.toml`` on commit f1acb8e
 (the layout as described here). It passed lock, DRC, LVS (290 devices and 28
-ports), the extraction (7,407 fF of wiring) and the planted fault, and met
+ports), the extraction (7,562 fF of wiring) and the planted fault, and met
 pm_int1_dm at every corner. Its spec check failed only because the pending row
 ``int1:spec:pm_int1_dm`` is still listed while nothing fails under it. The run
-took 18.9 minutes, 35 minutes of CPU.
+took 20.1 minutes, 38 minutes of CPU.
 
 .. list-table:: int1_ac at tt, schematic and extracted layout
    :header-rows: 1
@@ -155,35 +155,35 @@ took 18.9 minutes, 35 minutes of CPU.
      - Extracted
    * - Phase margin, differential, phase 2 (deg)
      - 73.35
-     - 74.68
+     - 74.79
    * - Phase margin, common mode, phase 2 (deg)
      - 82.66
-     - 82.79
+     - 83.11
    * - Crossover, differential, phase 2 (MHz)
      - 176.3
-     - 127.5
+     - 128.6
    * - Crossover, common mode, phase 2 (MHz)
      - 68.7
-     - 55.9
+     - 55.8
    * - Loop gain at DC, phase 2 (dB)
      - 46.39
-     - 44.77
+     - 45.39
    * - OTA1 gain in place (dB)
      - 51.99
-     - 51.27
+     - 51.97
    * - Phase margin, differential, phase 1 (deg)
      - 71.62
-     - 72.79
+     - 72.63
    * - Crossover, differential, phase 1 (MHz)
      - 219.4
-     - 158.4
+     - 158.0
    * - Output common mode from VCM, phase 2 / phase 1 (mV)
      - 0.12 / 1.30
-     - 0.12 / -2.33
+     - -0.43 / -0.81
 
 The schematic column is ``signoff sim signoff/firsigma.toml int1_ac --corner
-tt`` on the schematic without its former wire loads. The extracted column is
-the tt run of the run above.
+tt`` on the schematic without its former wire loads (3.7 minutes of CPU). The
+extracted column is the tt run of the run above.
 
 .. list-table:: int1_ac on the extracted layout, every corner
    :header-rows: 1
@@ -195,41 +195,72 @@ the tt run of the run above.
      - PM diff., phase 1 (deg)
      - OTA1 gain (dB)
    * - tt
-     - 74.68
-     - 82.79
-     - 127.5
-     - 72.79
-     - 51.27
+     - 74.79
+     - 83.11
+     - 128.6
+     - 72.63
+     - 51.97
    * - ss_hot
-     - 75.70
-     - 82.72
-     - 98.3
-     - 74.87
-     - 46.08
+     - 80.43
+     - 99.15
+     - 88.4
+     - 76.94
+     - 34.61
    * - ss_cold
-     - 78.89
-     - 90.74
-     - 135.7
-     - 75.34
-     - 39.63
+     - 76.08
+     - 82.72
+     - 146.1
+     - 72.52
+     - 51.81
    * - ff_cold
-     - 73.46
-     - 83.84
-     - 152.9
-     - 70.21
-     - 53.67
+     - 73.26
+     - 84.23
+     - 152.8
+     - 69.96
+     - 53.71
 
 The extracted loop is slower than the schematic's, mostly because of the
 wiring on the summing nodes (0.24 pF each) and on x1 (0.23 pF), which lower the
 feedback factor and load the output.
 
 Note that the held operating points of the extracted layout are not
-symmetric. The testbench integrates for 30 clocks with no DAC feedback, and the
-small differences between the p and n wiring (for example 133 against 145 fF
-from sump and sumn to ground) walk x1 away from VCM differentially: x1p - x1n
-settles at -0.25 V at tt and +0.57 V at ss_cold, where it is 0 on the
-schematic. The loop is then measured at that output, which is why OTA1's gain
-reads 39.6 dB at ss_cold. In the modulator the DAC feedback holds x1 near VCM.
+symmetric. The testbench integrates for 30 clocks with no DAC feedback, and
+the small differences between the p and n wiring (for example 133 against
+145 fF from sump and sumn to ground) walk x1 away from VCM differentially.
+x1p - x1n settles at -0.05 V at tt and at -0.40 V at ss_hot, where it is 0 on
+the schematic. The loop is then measured at that output, which is why OTA1's
+gain reads 34.6 dB at ss_hot. In the modulator the DAC feedback holds x1 near
+VCM.
+
+Settling in the modulator's testbench
+-------------------------------------
+
+int1_settle belongs to the modulator's configuration, which still simulates
+the schematic. We ran it once at ss_cold on the extracted int1 from a
+configuration in ``build/`` that differs from ``signoff/firsigma.toml`` only by
+int1's layout key (``signoff sim build/firsigma_drawn.toml int1_settle
+--corner ss_cold``, 14.3 minutes of CPU), and on the schematic with
+``signoff sim signoff/firsigma.toml int1_settle --corner ss_cold`` (8.6
+minutes).
+
+.. list-table:: int1_settle at ss_cold
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - Settling to 0.1 % (ns)
+     - 16.92
+     - 18.47
+   * - x1 step down / up (mV)
+     - -293.8 / 296.6
+     - -503.4 / 526.7
+
+The settling figure meets its 20 ns, but the extracted step is 1.7 times the
+schematic's, which is what the DAC gives when the bottom plates keep part of
+their last reference through phase 1. This is open (see the failure notes),
+and the extracted int1 is not ready for the modulator's configuration until
+it is found.
 
 Limits of this first cut
 ------------------------
