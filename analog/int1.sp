@@ -69,24 +69,25 @@ XCR1 refbp refap cap_cmim w=9.95u l=9.95u ; refresh 150 fF, half the sense cap
 XCR2 refbn refan cap_cmim w=9.95u l=9.95u ; refresh 150 fF, half the sense cap
 
 * refresh to vcm and vbn in p1
-XMR1 refap p1 vcm vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel, passes 0.6 V at 1.08 V
-XMR2 refap p1b vcm vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long channel, passes 0.6 V at 1.08 V
-XMR3 refan p1 vcm vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel, passes 0.6 V at 1.08 V
-XMR4 refan p1b vcm vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long channel, passes 0.6 V at 1.08 V
-XMR5 refbp p1 vbn vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel, passes vbn
-XMR6 refbp p1b vbn vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long channel, passes vbn
-XMR7 refbn p1 vbn vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel, passes vbn
-XMR8 refbn p1b vbn vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long channel, passes vbn
+* Transmission gates of long channel, because vcm and vbn sit near mid-rail at 1.08 V.
+XMR1 refap p1 vcm vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR2 refap p1b vcm vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR3 refan p1 vcm vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR4 refan p1b vcm vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR5 refbp p1 vbn vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR6 refbp p1b vbn vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR7 refbn p1 vbn vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR8 refbn p1b vbn vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* share with the sense caps in p2
-XMS1 refap p2 outp vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel, passes 0.6 V at 1.08 V
-XMS2 refap p2b outp vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long channel, passes 0.6 V at 1.08 V
-XMS3 refan p2 outn vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel, passes 0.6 V at 1.08 V
-XMS4 refan p2b outn vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long channel, passes 0.6 V at 1.08 V
-XMS5 refbp p2 cmfb vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel, passes vbn
-XMS6 refbp p2b cmfb vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long channel, passes vbn
-XMS7 refbn p2 cmfb vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel, passes vbn
-XMS8 refbn p2b cmfb vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long channel, passes vbn
+* share with the sense caps in p2, the same gates as the refresh
+XMS1 refap p2 outp vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS2 refap p2b outp vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS3 refan p2 outn vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS4 refan p2b outn vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS5 refbp p2 cmfb vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS6 refbp p2b cmfb vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS7 refbn p2 cmfb vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS8 refbn p2b cmfb vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * dummies on cmfb
 * They take back the channel charge that MS5 and MS7 leave on cmfb when p2 falls, which otherwise
@@ -162,17 +163,18 @@ XMRP2 botp dnp vrefn vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 XMRN1 botn upnb vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; vrefp with 0.9 V of gate drive
 XMRN2 botn dnn vrefn vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vrefn with 0.78 V of gate drive at 1.08 V
 
-* drivers
+* drivers: a minimum inverter, then NANDs of sel and selb with p2 that enable
+* the reference switches only in p2
 XML1 selb sel vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
 XML2 selb sel vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
-XML3 uppb sel nand1 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND of sel and p2
-XML4 nand1 p2 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND of sel and p2
-XML5 uppb sel vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND of sel and p2
-XML6 uppb p2 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND of sel and p2
-XML7 upnb selb nand2 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND of selb and p2
-XML8 nand2 p2 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND of selb and p2
-XML9 upnb selb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND of selb and p2
-XML10 upnb p2 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND of selb and p2
+XML3 uppb sel nand1 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML4 nand1 p2 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML5 uppb sel vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML6 uppb p2 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML7 upnb selb nand2 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML8 nand2 p2 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML9 upnb selb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML10 upnb p2 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XML11 dnn uppb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives a 2 um switch
 XML12 dnn uppb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives a 2 um switch
 XML13 dnp upnb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives a 2 um switch
@@ -207,11 +209,39 @@ XMT2 topn p1e vcmi vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 XMT3 topp p2 sump vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; about 200 ohm, 0.2 ns with the unit caps
 XMT4 topn p2 sumn vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; about 200 ohm, 0.2 ns with the unit caps
 
-* integrating caps, two halves a side
-XCIP1 sump x1p cap_cmim w=25.77u l=25.77u ; 1 pF half of Cint
-XCIP2 sump x1p cap_cmim w=25.77u l=25.77u ; 1 pF half of Cint
-XCIN1 sumn x1n cap_cmim w=25.77u l=25.77u ; 1 pF half of Cint
-XCIN2 sumn x1n cap_cmim w=25.77u l=25.77u ; 1 pF half of Cint
+* integrating caps, sixteen DAC units a side (2 pF), drawn in the DAC units' common-centroid array
+XCIP1 sump x1p cap_cmim w=9.075u l=9.075u ; the DAC unit, so k1 is a ratio of units
+XCIP2 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP3 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP4 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP5 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP6 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP7 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP8 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP9 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP10 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP11 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP12 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP13 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP14 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP15 sump x1p cap_cmim w=9.075u l=9.075u
+XCIP16 sump x1p cap_cmim w=9.075u l=9.075u
+XCIN1 sumn x1n cap_cmim w=9.075u l=9.075u ; the DAC unit, so that k1 is a ratio of units
+XCIN2 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN3 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN4 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN5 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN6 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN7 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN8 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN9 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN10 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN11 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN12 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN13 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN14 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN15 sumn x1n cap_cmim w=9.075u l=9.075u
+XCIN16 sumn x1n cap_cmim w=9.075u l=9.075u
 
 * wire loads
 XCW1 sump vssa cparasitic c=20f

@@ -62,23 +62,25 @@ xcsn outn cmfb cap_cmim w=5.7735u l=5.7735u ; sense, light on the output
 
 * refresh caps, charged to vcm minus vbcm in p2, across the sense caps in p1
 xcrp rop rcp cap_cmim w=5.7735u l=5.7735u ; refresh, removes a third of the cmfb error each clock
-xcrn ron rcn cap_cmim w=5.7735u l=5.7735u ; refresh, removes a third of the cmfb error each clock
-xsopn outp p1 rop vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel at mid-rail, small for 50 fF
-xsopp outp p1b rop vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel at mid-rail, small for 50 fF
-xscpn cmfb p1 rcp vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel at mid-rail, small for 50 fF
-xscpp cmfb p1b rcp vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel at mid-rail, small for 50 fF
-xsvpn vcm p2 rop vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel at mid-rail, small for 50 fF
-xsvpp vcm p2b rop vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel at mid-rail, small for 50 fF
-xsbpn vbcm p2 rcp vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel at mid-rail, small for 50 fF
-xsbpp vbcm p2b rcp vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel at mid-rail, small for 50 fF
-xsonn outn p1 ron vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel at mid-rail, small for 50 fF
-xsonp outn p1b ron vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel at mid-rail, small for 50 fF
-xscnn cmfb p1 rcn vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel at mid-rail, small for 50 fF
-xscnp cmfb p1b rcn vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel at mid-rail, small for 50 fF
-xsvnn vcm p2 ron vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel at mid-rail, small for 50 fF
-xsvnp vcm p2b ron vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel at mid-rail, small for 50 fF
-xsbnn vbcm p2 rcn vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long channel at mid-rail, small for 50 fF
-xsbnp vbcm p2b rcn vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel at mid-rail, small for 50 fF
+xcrn ron rcn cap_cmim w=5.7735u l=5.7735u
+
+* refresh switches, transmission gates of long channel at mid-rail, small for the 50 fF caps
+xsopn outp p1 rop vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsopp outp p1b rop vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xscpn cmfb p1 rcp vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xscpp cmfb p1b rcp vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsvpn vcm p2 rop vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsvpp vcm p2b rop vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsbpn vbcm p2 rcp vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsbpp vbcm p2b rcp vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsonn outn p1 ron vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsonp outn p1b ron vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xscnn cmfb p1 rcn vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xscnp cmfb p1b rcn vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsvnn vcm p2 ron vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsvnp vcm p2b ron vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsbnn vbcm p2 rcn vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsbnp vbcm p2b rcn vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Dummy switches on cmfb take back the channel charge that the refresh switches release there when p1 opens.
 * Without them the output common mode sat about 11 mV low through p2. The PMOS dummy is 5 % wider than one

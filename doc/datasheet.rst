@@ -156,6 +156,31 @@ the same sign; the logic supply is not counted. The IBIAS pin drives its
 10 uA out of the IP into the bench's current sink, so its term is negative, a
 few microwatts, and the 10 uA itself is paid for at VDDA.
 
+With mismatch at tt, ``make mismatch`` (three fixed seeds, outside CI, run
+of 2026-12-20 on the circuit before Cint was drawn as units) gave these
+errors, every one inside the 0.5 % FS of the main function.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - sample 1
+     - sample 2
+     - sample 3
+   * - +0.5 FS
+     - 0.006
+     - 0.313
+     - 0.042
+   * - -0.4375 FS
+     - 0.018
+     - 0.174
+     - 0.186
+
+The second sample at +0.5 FS reads highest, and its codes reach 0 and 4
+around the level more often than the other samples' do. Its cause was not
+traced further. Start-up took 0.67 to 0.72 us and power 1.60 to 1.64 mW over the six
+runs.
+
 Integrator loops (int1_ac, int2_ac)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
