@@ -72,7 +72,8 @@ Every figure is from the schematic, in the runs of ``make crossed`` of
 that takes its final value before the phase-2 edge. They ran before Cint was
 redrawn as sixteen DAC units a side (0.8 % less capacitance) and before the
 loop-gain testbench took int1 whole, so int1's figures here come from the
-earlier form of both. The table gives each figure's worst value over the eight
+earlier form of both. ``make crossed`` took 127 minutes of wall time and
+117 minutes of CPU, one run at a time beside other work. The table gives each figure's worst value over the eight
 corners, held to the limit of the row that judges it at the locked corners.
 ``int1_settle`` covers the clock generator, the bias block and the DAC path,
 because it runs them from a supply ramp with int2 and the quantizer as load.
@@ -144,21 +145,21 @@ at every corner and gives no sigma.
      - met
    * - int1_settle.settle_ns
      - at most 20
-     - SETTLE_CORNER
-     - SETTLE_WORST
+     - ss_cold_high
+     - 16.2
      - met
    * - int1_settle steps
      - 300 mV each way
      - every corner
-     - STEP_RANGE
+     - 295.2 to 307.9 mV in size
      - met
 
 Nothing failed at the crossed corners. Every block works at every one of
 them: both integrators settle their common mode in the loop-gain runs, the
 comparator decides, and the clock generator and the bias block start from the
 supply ramp in ``int1_settle``, whose DAC steps are 300 mV each way. The
-shortest phase-2 window is SETTLE_WINDOW, so int1 settles with at least
-SETTLE_MARGIN to spare. The phase-1 differential margin of int1 is the
+phase-2 window is 21.9 ns or longer, and the smallest time to spare is
+5.8 ns (ss_cold_high). The phase-1 differential margin of int1 is the
 smallest figure, 66.1 degrees at ss_cold_bcs, where slow devices meet small
 passives.
 

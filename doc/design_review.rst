@@ -158,7 +158,9 @@ says otherwise.
        (see the failure notes on the scrambler path and the early strobe).
        In the CI run of 2026-12-20 the slow corners converted -0.5 FS
        without a lock, but the combinational path that can lose events is
-       still in the loop.
+       still in the loop. A second build, with the phases delayed behind
+       the strobe, converted whole at ss_cold, ff_cold and tt, but took half
+       as much CPU a clock again, which CI's time cannot hold.
      - Pending rows ``mod_function``, ``integrator_reset`` and
        ``scrambler_timing``.
    * - C2

@@ -450,3 +450,12 @@ is not fully traced. The step is what a bottom plate gives when it keeps part
 of its last reference through phase 1, which points at the input switches'
 gate drive at ss_cold (the boost cap was sized against about 170 fF of line).
 This is open.
+
+int1 extracted: held operating point walked apart
+-------------------------------------------------
+The loop-gain testbench settles int1 for 30 clocks with no DAC feedback before
+it holds the clocks. On the extracted layout the p and n sides differ by a few
+femtofarads, so x1 walked apart by 0.40 V at ss_hot over those clocks, and the
+loop measured there read 34.6 dB of OTA1 gain. The held point now gives both
+Cint voltages their mean, where the modulator's loop keeps x1, and the same
+corner reads 48.8 dB.

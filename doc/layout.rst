@@ -140,12 +140,11 @@ in seconds.
 The block is 1266 x 161 um, 0.204 mm2 (int1.area_um2 = 204,305 in the run
 below). The row is 15 um high, the channel 45 um and the MIM band 99 um.
 
-The run below is ``signoff run -j 2 signoff/int1.toml`` on commit f1acb8e
-(the layout as described here). It passed lock, DRC, LVS (290 devices and 28
-ports), the extraction (7,562 fF of wiring) and the planted fault, and met
-pm_int1_dm at every corner. Its spec check failed only because the pending row
-``int1:spec:pm_int1_dm`` is still listed while nothing fails under it. The run
-took 20.1 minutes, 38 minutes of CPU.
+The run below is ``signoff run -j 4 signoff/int1.toml`` of 2026-12-20 on the
+layout as described here, with the loop-gain testbench holding both Cint
+voltages at their mean (see below). It ended SIGNOFF PASS: lock, DRC, LVS (290
+devices and 28 ports), the extraction and the planted fault passed, and
+pm_int1_dm was met at every corner on the extracted netlist.
 
 .. list-table:: int1_ac at tt, schematic and extracted layout
    :header-rows: 1
@@ -154,36 +153,24 @@ took 20.1 minutes, 38 minutes of CPU.
      - Schematic
      - Extracted
    * - Phase margin, differential, phase 2 (deg)
-     - 73.35
-     - 74.79
+     - 74.19
+     - 74.80
    * - Phase margin, common mode, phase 2 (deg)
-     - 82.66
+     - 82.96
      - 83.11
    * - Crossover, differential, phase 2 (MHz)
-     - 176.3
+     - 164.5
      - 128.6
-   * - Crossover, common mode, phase 2 (MHz)
-     - 68.7
-     - 55.8
-   * - Loop gain at DC, phase 2 (dB)
-     - 46.39
-     - 45.39
    * - OTA1 gain in place (dB)
      - 51.99
-     - 51.97
+     - 51.98
    * - Phase margin, differential, phase 1 (deg)
-     - 71.62
-     - 72.63
-   * - Crossover, differential, phase 1 (MHz)
-     - 219.4
-     - 158.0
-   * - Output common mode from VCM, phase 2 / phase 1 (mV)
-     - 0.12 / 1.30
-     - -0.43 / -0.81
+     - 72.17
+     - 72.65
 
 The schematic column is ``signoff sim signoff/firsigma.toml int1_ac --corner
-tt`` on the schematic without its former wire loads (3.7 minutes of CPU). The
-extracted column is the tt run of the run above.
+tt``, the schematic with its estimated wire loads, and the extracted column is
+the tt run of the run above.
 
 .. list-table:: int1_ac on the extracted layout, every corner
    :header-rows: 1
@@ -195,23 +182,23 @@ extracted column is the tt run of the run above.
      - PM diff., phase 1 (deg)
      - OTA1 gain (dB)
    * - tt
-     - 74.79
+     - 74.80
      - 83.11
      - 128.6
-     - 72.63
-     - 51.97
+     - 72.65
+     - 51.98
    * - ss_hot
-     - 80.43
-     - 99.15
-     - 88.4
-     - 76.94
-     - 34.61
+     - 75.19
+     - 83.06
+     - 103.2
+     - 72.79
+     - 48.82
    * - ss_cold
-     - 76.08
-     - 82.72
-     - 146.1
-     - 72.52
-     - 51.81
+     - 75.81
+     - 83.25
+     - 146.7
+     - 72.07
+     - 51.89
    * - ff_cold
      - 73.26
      - 84.23
@@ -223,14 +210,14 @@ The extracted loop is slower than the schematic's, mostly because of the
 wiring on the summing nodes (0.24 pF each) and on x1 (0.23 pF), which lower the
 feedback factor and load the output.
 
-Note that the held operating points of the extracted layout are not
-symmetric. The testbench integrates for 30 clocks with no DAC feedback, and
-the small differences between the p and n wiring (for example 133 against
-145 fF from sump and sumn to ground) walk x1 away from VCM differentially.
-x1p - x1n settles at -0.05 V at tt and at -0.40 V at ss_hot, where it is 0 on
-the schematic. The loop is then measured at that output, which is why OTA1's
-gain reads 34.6 dB at ss_hot. In the modulator the DAC feedback holds x1 near
-VCM.
+The testbench settles the integrator for 30 clocks with no DAC feedback before
+it holds the clocks. On the extracted layout the small differences between the
+p and n wiring (for example 133 against 145 fF from sump and sumn to ground)
+walk x1 apart over those clocks, by -0.05 V at tt and -0.40 V at ss_hot, where
+the schematic stays at 0. A loop measured at that output read 34.6 dB of OTA1
+gain at ss_hot. The held operating point now puts both Cint voltages at their
+mean, which is where the modulator's loop keeps x1, and the same corner reads
+48.8 dB.
 
 Settling in the modulator's testbench
 -------------------------------------

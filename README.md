@@ -28,8 +28,9 @@ signal transfer of one. Both integrators delay and integrate in phase 2.
 ## Results
 
 Every figure below is from the schematic with estimated wire loads, simulated
-in ngspice with the PDK's models; none is from an extracted layout or from the
-model yet. Unless a row says otherwise, the figures come from the clean-clone
+in ngspice with the PDK's models, except the row marked extracted, which comes
+from int1's drawn layout in its own configuration; none is from the model
+yet. Unless a row says otherwise, the figures come from the clean-clone
 CI run of `signoff run` on 2026-12-20 (the run named "CI run" below). The
 datasheet (`doc/datasheet.rst`) gives the full tables.
 
@@ -40,6 +41,7 @@ datasheet (`doc/datasheet.rst`) gives the full tables.
 | start-up (integrators' CM within 30 mV) | 2 us | 0.67 us at tt and 0.77 us at ss_hot and ss_cold (1.23 us margin); no figure for ff_cold at -0.5 FS, where the run stopped | schematic, mod_dc, CI run |
 | analog power at 1.2 V, tt | 3.2 mW | 1.62 mW (1.58 mW margin) | schematic, mod_dc, CI run |
 | int1 phase margin, differential / CM, phase 2 | 60 deg | 72.1 (ff_cold) / 83.0 (tt) deg | schematic, int1_ac, CI run |
+| int1 phase margin, differential, phase 2, extracted | 60 deg | 73.3 deg at ff_cold (13.3 margin), 74.8 to 75.8 elsewhere | extracted layout, int1_ac in `signoff/int1.toml`, layout run |
 | int1 phase margin, differential / CM, phase 1 | 60 deg | 68.1 (ss_cold) / 93.5 (ff_cold) deg | schematic, int1_ac, CI run |
 | OTA1 DC gain in place (stretch, ss_cold) | 55 dB | 52.9 dB at ss_cold (49.1 to 53.7 over corners), missed | schematic, int1_ac, CI run |
 | int2 phase margin, differential / CM, phase 2 | 60 deg | 77.3 (ff_cold) / 91.9 (ff_cold) deg | schematic, int2_ac, CI run |
@@ -77,11 +79,20 @@ followed by the pending list:
 
     make test
 
-Two longer runs sit outside CI. `make crossed` runs each block's short
+int1 is drawn by `layout/int1.py` (`make layout`), 0.204 mm2, DRC clean and
+LVS matched; `doc/layout.rst` describes it. The "layout run" above is
+`signoff run signoff/int1.toml` of 2026-12-20, which ended SIGNOFF PASS. The
+whole modulator still simulates int1's schematic, because the extracted int1
+shows a DAC step 1.7 times the schematic's in the settling testbench, whose
+cause is not traced (see the pending list).
+
+Three longer runs sit outside CI. `make crossed` runs each block's short
 testbench at the crossed corners of process, supply, temperature and passives
 (results in `doc/crossed_corners.rst`), and `make noise-check` runs int1 with
 seeded noise sources against the noise estimate's referral (about 35 CPU
-minutes, two ngspice runs at a time; results in `doc/noise.rst`).
+minutes, two ngspice runs at a time; results in `doc/noise.rst`), and
+`make mismatch` runs the whole modulator with mismatch at tt for three seeds
+at +0.5 and -0.4375 FS (six whole runs; results in the datasheet).
 
 `signoff` is the project's sign-off tool. It is installed on the machine, is
 not part of this repository, and judges every limit of the specification
