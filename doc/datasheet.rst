@@ -340,6 +340,51 @@ results in ``doc/noise.rst``).
 
 ss_hot and ss_cold give the same figures because the row runs at 125 C.
 
+First integrator layout
+~~~~~~~~~~~~~~~~~~~~~~~
+
+int1 is drawn by script from the kit's PCells (``make layout``), 1266 x
+161 um, 0.204 mm2, with the sixteen DAC units and Cint's 32 units in one
+common-centroid array inside a ring of dummies. ``signoff run
+signoff/int1.toml`` of 2026-12-20 passed DRC, LVS and the planted layout fault,
+and met pm_int1_dm on the extracted netlist at every corner (the figures are
+from the extracted layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PM diff., phase 2 (deg)
+     - PM CM, phase 2 (deg)
+     - PM diff., phase 1 (deg)
+     - OTA1 gain (dB)
+   * - tt
+     - 74.80
+     - 83.11
+     - 72.65
+     - 51.98
+   * - ss_hot
+     - 75.19
+     - 83.06
+     - 72.79
+     - 48.82
+   * - ss_cold
+     - 75.81
+     - 83.25
+     - 72.07
+     - 51.89
+   * - ff_cold
+     - 73.26
+     - 84.23
+     - 69.96
+     - 53.71
+
+The whole-modulator figures above still come from int1's schematic. With the
+extracted int1 in its place, the settling testbench at ss_cold showed a DAC
+step 1.7 times the schematic's, which is open (``doc/layout.rst``).
+
+.. image:: img/int1_layout.png
+
 Plots
 -----
 
