@@ -127,28 +127,28 @@ a loop whose integrators had stopped could not decode it exactly.
      - 0.67
      - 1.62
    * - ss_hot
-     - 0.060 / 0.000 / 0.060
-     - 0.054
+     - 0.054 / 0.000 / 0.060
+     - not run
      - 0.77
      - 1.39
    * - ss_cold
-     - 0.066 / 0.000 / 0.066
+     - 0.060 / 0.000 / 0.060
      - 0.054
      - 0.77
      - 1.33
    * - ff_cold
-     - no figure / 0.000 / 0.108
-     - 0.090
+     - 0.102 / 0.006 / 0.108
+     - not run
      - 0.67
      - 1.90
 
-At ff_cold the -0.5 FS run stopped at 2.0 us with "timestep too small", so it
-gave no figure, and the row is on the pending list. The slow corners, which
-had locked at code -4 for -0.5 FS in earlier runs, converted it here. The lock
-came from scrambler output events that d_cosim lost when the eight thermometer
-lines fell together, and the thermometer-to-select path that allows it is
-still combinational, so it can come back; the fix is described in the failure
-notes and is not in the circuit yet.
+Every corner converts every input. The off-grid input is held at tt and
+ss_cold only, to keep CI's time. The slow corners had locked at code -4 for
+-0.5 FS in earlier runs, because d_cosim lost scrambler output events when the
+eight thermometer lines fell together. The thermometer-to-select path that
+allows it is still combinational, so it can come back, and the fix that
+registers the code is described in the failure notes and is not in the
+circuit yet.
 
 Power is the mean power delivered into the IP over the decoded window at
 VDDA, VREFP, VREFN, VCM and IBIAS, each pin's reading turned into power with

@@ -294,7 +294,8 @@ says otherwise.
      - mod_dc runs 160 clocks instead of 200. The other benches stay short,
        and the soa runs take about 9 minutes each. No step-control lever was
        adopted. With the off-grid row at every corner the CI run took 111
-       minutes, so that row is held at tt and ss_cold only.
+       minutes, so that row is held at tt and ss_cold only. The clean-clone
+       run of 2026-12-20 with fourteen runs took 81 minutes and 30823 s of CPU.
      - CI's wall and CPU time, printed by ``.ci/run``.
    * - P5
      - moderate

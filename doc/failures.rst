@@ -387,9 +387,9 @@ It stays out because of its cost. Over 40 clocks the circuit took 15.5 to
 17.0 s of CPU a clock against 10.3 to 10.5 s for the present one, run at the
 same time on the same machine. The three delay stages, the later select edges
 and the slice latches each add a cluster of timepoints. CI runs fourteen
-whole-modulator conversions in two waves on 8 cores and took 96 minutes with
-the present circuit, so the fix would take it to about 110 minutes, past the
-100 that leave a margin. One long RC stage (107 kohm) cost only 12.2 s a clock
+whole-modulator conversions in two waves on 8 cores and took 81 to 96
+minutes with the present circuit, so by estimate the fix would take it to 105
+to 120 minutes, past the 100 that leave a margin. One long RC stage (107 kohm) cost only 12.2 s a clock
 but stopped mod_dc at ss_cold with "timestep too small" at 0.258 us, while its
 slow node crossed the inverter's threshold, as the early-strobe lines did
 before. A delay that runs whole at no cost, or a cheaper step control, has to

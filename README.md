@@ -36,9 +36,9 @@ datasheet (`doc/datasheet.rst`) gives the full tables.
 
 | figure | limit | result (worst corner, margin) | source, run |
 |---|---|---|---|
-| sinc2 mean error of 128 codes, -0.5, 0, +0.5 FS | 0.5 % FS | 0.078 / 0.006 / 0.078 at tt, worst 0.108 at ff_cold +0.5 FS (0.39 margin); the ff_cold run at -0.5 FS stopped at 2.0 us on timestep too small (missed) | schematic, mod_dc, CI run |
-| the same at -0.4375 FS, off the DAC levels | 0.5 % FS | tt 0.066, ss_hot 0.054, ss_cold 0.054, ff_cold 0.090 % FS | schematic, mod_dc, CI run |
-| start-up (integrators' CM within 30 mV) | 2 us | 0.67 us at tt and 0.77 us at ss_hot and ss_cold (1.23 us margin); no figure for ff_cold at -0.5 FS, where the run stopped | schematic, mod_dc, CI run |
+| sinc2 mean error of 128 codes, -0.5, 0, +0.5 FS | 0.5 % FS | 0.078 / 0.006 / 0.078 at tt, worst 0.108 at ff_cold +0.5 FS (0.39 margin), every corner met | schematic, mod_dc, CI run |
+| the same at -0.4375 FS, off the DAC levels | 0.5 % FS | tt 0.066, ss_cold 0.054 % FS (held at these two corners for CI time) | schematic, mod_dc, CI run |
+| start-up (integrators' CM within 30 mV) | 2 us | 0.77 us at ss_hot and ss_cold (1.23 us margin), 0.67 us at tt and ff_cold | schematic, mod_dc, CI run |
 | analog power at 1.2 V, tt | 3.2 mW | 1.62 mW (1.58 mW margin) | schematic, mod_dc, CI run |
 | int1 phase margin, differential / CM, phase 2 | 60 deg | 72.1 (ff_cold) / 83.0 (tt) deg | schematic, int1_ac, CI run |
 | int1 phase margin, differential, phase 2, extracted | 60 deg | 73.3 deg at ff_cold (13.3 margin), 74.8 to 75.8 elsewhere | extracted layout, int1_ac in `signoff/int1.toml`, layout run |
@@ -54,14 +54,10 @@ datasheet (`doc/datasheet.rst`) gives the full tables.
 | scrambler logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic_tb, CI run |
 | SNDR at -3 dBFS with calibration | 60 dB | not measured | model, not built |
 
-The CI run took 111 minutes of wall time on 8 cores (6659 s, 6248 s of it in
-the modulator's sign-off), with one unrelated simulation running beside it for
-most of that time. Its CPU time was not recorded, because `.ci/run` then read
-`times` in a subshell and printed 0 s; that print is fixed. It held the
-off-grid row at all four corners, so it made 16 mod_dc runs of 160 clocks
-(about 37 to 40 CPU minutes each), and these are most of it. Because that
-passed 100 minutes, the off-grid row is now held at tt and ss_cold only, which
-leaves 14 mod_dc runs; ss_hot and ff_cold met it in that run.
+The CI run is `bash .ci/run` on a clean clone of this change on 2026-12-20,
+with an empty HOME. It took 4886 s (81 minutes) of wall time on 8 cores and
+30823 s of CPU in its simulations and tests. The fourteen whole-modulator runs
+of 160 clocks, in two waves, are most of it.
 
 ## Running it
 
