@@ -1,12 +1,16 @@
 import numpy as np
 import pytest
 
-from firsigma.noisecheck import (NoiseCheckError, agrees, inband_from_records, inband_from_samples, power_tolerance,
-                                 pwl_shape, pwl_text, seeded_pwl, seeded_steps, seeded_windows, step_gain)
+from firsigma.noisecheck import (NoiseCheckError, agrees, inband_from_records, power_tolerance, pwl_shape, pwl_text,
+                                 seeded_steps, seeded_windows, step_gain)
 
 
 def integrated(sequence, gain):
     return np.concatenate([[0.3], 0.3 + gain * np.cumsum(sequence)])
+
+
+def one_record(sequence, gain):
+    return inband_from_records([integrated(sequence, gain)], gain)
 
 
 def test_a_tone_in_band_gives_half_its_amplitude_squared():
@@ -14,27 +18,28 @@ def test_a_tone_in_band_gives_half_its_amplitude_squared():
     n = np.arange(count)
     # bin 16 of 1024 at 20 MS/s is 312.5 kHz, inside the 625 kHz band
     tone = 2e-3 * np.cos(2 * np.pi * 16 * n / count)
-    inband, _ = inband_from_samples(integrated(tone, 0.5), 0.5)
-    assert inband == pytest.approx(2e-6, rel=1e-9)
-    # bin 64 is 1.25 MHz, outside the band
-    outside, flat = inband_from_samples(integrated(2e-3 * np.cos(2 * np.pi * 64 * n / count), 0.5), 0.5)
-    assert outside < 1e-12
-    assert flat == pytest.approx(2e-6 / 16, rel=1e-9)
+    assert one_record(tone, 0.5)["periodogram"] == pytest.approx(2e-6, rel=1e-9)
+    # bin 64 is 1.25 MHz, outside the band, and the variance over OSR does not see the difference
+    outside = one_record(2e-3 * np.cos(2 * np.pi * 64 * n / count), 0.5)
+    assert outside["periodogram"] < 1e-12
+    assert outside["white"] == pytest.approx(2e-6 / 16, rel=2e-3)
 
 
 def test_white_sequence_lands_in_band_divided_by_osr():
     sequence = np.random.default_rng(3).normal(0, 1e-3, 16384)
-    inband, flat = inband_from_samples(integrated(sequence, 0.5), 0.5)
-    assert flat == pytest.approx(1e-6 / 16, rel=0.03)
-    assert inband == pytest.approx(1e-6 / 16, rel=0.1)
+    found = one_record(sequence, 0.5)
+    assert found["white"] == pytest.approx(1e-6 / 16, rel=0.03)
+    assert found["periodogram"] == pytest.approx(1e-6 / 16, rel=0.1)
     # the gain is taken out once: reading the same record with gain 1 gives a quarter
-    assert inband_from_samples(integrated(sequence, 0.5), 1.0)[0] == pytest.approx(inband / 4, rel=1e-9)
+    again = inband_from_records([integrated(sequence, 0.5)], 1.0)
+    assert again["periodogram"] == pytest.approx(found["periodogram"] / 4, rel=1e-9)
 
 
-def test_seeded_pwl_has_the_density_asked_for():
+def test_a_long_window_has_the_density_asked_for():
     # resample the PWL finely and average periodograms; below a tenth of 1/step sinc^4 is within 3 %
     step = 1e-9
-    times, values = seeded_pwl(100e-9, step, 2 ** 15 * step, seed=11)
+    window = [(step, (2 ** 15 + 1) * step)]
+    times, values = seeded_windows(100e-9, step, window, seed=11)
     fine = np.arange(0, times[-1], step / 4)
     wave = np.interp(fine, times, values)
     segment = 4096
@@ -43,12 +48,12 @@ def test_seeded_pwl_has_the_density_asked_for():
     freq = np.fft.rfftfreq(segment, step / 4)
     low = (freq > 0) & (freq < 0.1 / step)
     assert np.mean(spectra.mean(axis=0)[low] / pwl_shape(freq[low], step)) == pytest.approx(1e-14, rel=0.05)
-    again = seeded_pwl(100e-9, step, 2 ** 15 * step, seed=11)[1]
+    again = seeded_windows(100e-9, step, window, seed=11)[1]
     assert np.array_equal(values, again)
 
 
 def test_pwl_text_keeps_every_pair():
-    times, values = seeded_pwl(1e-9, 1e-9, 20e-9, seed=1)
+    times, values = seeded_windows(1e-9, 1e-9, [(1e-9, 21e-9)], seed=1)
     text = pwl_text(times, values)
     assert len(text.split()) == 2 * len(times) + len(text.splitlines())
     assert text.splitlines()[0].startswith("+ 0.000000e+00 ")
@@ -56,13 +61,13 @@ def test_pwl_text_keeps_every_pair():
 
 def test_short_or_broken_records_fail():
     with pytest.raises(NoiseCheckError):
-        inband_from_samples(np.zeros(10), 0.5)
+        inband_from_records([np.zeros(10)], 0.5)
     with pytest.raises(NoiseCheckError):
-        inband_from_samples(np.full(100, np.nan), 0.5)
+        inband_from_records([np.full(100, np.nan)], 0.5)
     with pytest.raises(NoiseCheckError):
-        inband_from_samples(np.zeros(100), 0.0)
+        inband_from_records([np.zeros(100)], 0.0)
     with pytest.raises(NoiseCheckError):
-        seeded_pwl(-1e-9, 1e-9, 1e-6, seed=1)
+        seeded_windows(-1e-9, 1e-9, [(1e-9, 1e-6)], seed=1)
 
 
 def records_of(variance, seeds, steps=64, gain=0.5):

@@ -16,19 +16,11 @@ def _sigma(density, step):
     return density / np.sqrt(2 * step)
 
 
-def seeded_pwl(density, step, stop, seed):
-    """Times and values of a PWL noise source of a given one-sided density, shape pwl_shape."""
-    if not stop > step:
-        raise NoiseCheckError("the source must be longer than one step")
-    count = int(np.ceil(stop / step)) + 1
-    values = np.random.default_rng(seed).normal(0.0, _sigma(density, step), count)
-    return np.arange(count) * step, values
-
-
 def seeded_windows(density, step, windows, seed):
     """A PWL noise source that is on inside each (start, stop) window and zero elsewhere.
 
-    Inside a window it has the density and shape of seeded_pwl. Each window
+    Inside a window, values drawn every step and joined by straight lines
+    have the density asked for and the power shape pwl_shape. Each window
     starts and ends on a zero knot, so the source is continuous.
     """
     sigma = _sigma(density, step)
@@ -90,17 +82,6 @@ def _periodogram_inband(sequence):
     freq = np.fft.rfftfreq(count, 1 / SAMPLE_RATE)
     band = (freq > 0) & (freq <= SIGNAL_BAND)
     return float(np.sum(density[band]) * SAMPLE_RATE / count), int(np.count_nonzero(band))
-
-
-def inband_from_samples(samples, gain):
-    """In-band noise power of the input-referred sequence that an integrator output holds.
-
-    Each step of the output is gain times one input sample. Returns the power
-    in the signal band from the periodogram and, beside it, the variance over
-    OSR that a white sequence would give.
-    """
-    sequence = _sequence(samples, gain)
-    return _periodogram_inband(sequence)[0], float(np.var(sequence) / OSR)
 
 
 def inband_from_records(records, gain):
