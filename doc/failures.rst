@@ -395,6 +395,38 @@ slow node crossed the inverter's threshold, as the early-strobe lines did
 before. A delay that runs whole at no cost, or a cheaper step control, has to
 come first.
 
+Registered scrambler path: where the extra time goes
+----------------------------------------------------
+Runs of 40 clocks at tt with -0.4375 FS, made side by side on 2026-12-20 from
+the same decks with ``rusage``, took 400 s for the present circuit (12785
+accepted and 4919 rejected timepoints, 63663 iterations) and 582 s for the
+registered path (16025, 6896 and 86142). The cost of an iteration rose only
+8 %, from 5.4 to 5.9 ms, so the extra time is extra timepoints. A histogram of
+the accepted points over the clock shows where they are. The present circuit
+has two clusters, about 134 points at CLK's rising edge and 171 at its falling
+edge, where the strobe, the decisions and the phase edges fall together. The
+registered path moves the phase edges 9 ns later, and their clusters shrink to
+about 110 and 100 points, but CLK's own edges keep clusters of about 33 and
+55 points, the three RC stages add about 60 and the select edges about 30.
+
+Three changes were tried on the registered path over the same 40 clocks.
+Gear integration made the present circuit slower (557 s, 17824 accepted
+points). An iteration limit of 40 a timepoint gave exactly the same counts,
+so the rejected points come from the truncation estimate, not from Newton
+failures. Taking the strobe and the logic clock from a NAND of CLK and the
+delayed CLK, so that the comparators reset in the delayed phase-2-to-phase-1
+cluster instead of at CLK's rising edge, left the counts unchanged (15933 and
+6838). A strobe that leads the end of p1 by the decision and the 5 ns logic
+path always puts the strobe, the select edges and the phase edges in separate
+clusters, so the fix needs a cheaper step control or a cheaper timepoint, not
+a different delay.
+
+The same branch, merged with the drawn int1, passes drc and lvs with the 38
+new devices (328 in all), but int1_ac on its extraction fails at tt, ss_cold
+and ff_cold: the 30 open-loop clocks before the held point leave the output
+common mode 6.4 to 9.5 mV from VCM in phase 1 against the bench's 5 mV. The cause is
+not traced.
+
 int1 layout: wire loads refused by LVS
 --------------------------------------
 LVS refuses the kit's ``cparasitic`` in a schematic as an ideal element that
