@@ -439,6 +439,7 @@ def assign_tracks(straps, ports):
     for net in SUPPLIES:
         tracks[net] = y + SUPPLY_TRACK / 2
         y += SUPPLY_TRACK + 0.5
+    band_low = y
 
     shielded = [net for net in SHIELDED if net in spans]
     shields = []
@@ -450,14 +451,31 @@ def assign_tracks(straps, ports):
             tracks[shielded[k]] = y + TRACK / 2
             y += SHIELD_PITCH
 
-    lanes = []
-    for net in sorted((n for n in spans if n not in SUPPLIES and n not in shielded), key=lambda n: spans[n]):
-        low, high = spans[net]
+    # A net that stays clear of every shield takes a lane in the shield band next to the supplies,
+    # where its straps are short. The bootstrap's delay nodes need this, because their slow
+    # inverters are sized for a few fF and the boost comes late at ss_cold with much more.
+    band_lanes = [float("-inf")] * (int((y - band_low - TRACK) / TRACK_PITCH) if shielded else 0)
+    blocked = [(low, high) for _, low, high in shields] + [spans[net] for net in shielded]
+
+    def clear(low, high):
+        return all(high + 0.6 < other_low or other_high + 0.6 < low for other_low, other_high in blocked)
+
+    def pack(lanes, low, high):
         for lane, end in enumerate(lanes):
             if end + 0.6 < low:
                 lanes[lane] = high
-                break
-        else:
+                return lane
+        return None
+
+    lanes = []
+    for net in sorted((n for n in spans if n not in SUPPLIES and n not in shielded), key=lambda n: spans[n]):
+        low, high = spans[net]
+        lane = pack(band_lanes, low, high) if clear(low, high) else None
+        if lane is not None:
+            tracks[net] = band_low + TRACK / 2 + lane * TRACK_PITCH
+            continue
+        lane = pack(lanes, low, high)
+        if lane is None:
             lanes.append(high)
             lane = len(lanes) - 1
         tracks[net] = y + TRACK / 2 + lane * TRACK_PITCH
