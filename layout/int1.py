@@ -424,7 +424,8 @@ def draw_caps(canvas, straps, devices, starts):
 # channel
 
 def assign_tracks(straps, ports):
-    """Track y for each net: supplies, then shielded nets, then the others packed by their span."""
+    """Track y for each net: supplies, shielded nets, and the others packed by span, in the
+    shield band where they clear every shield."""
     spans = {}
     for net, x, _, _ in straps.items:
         low, high = spans.get(net, (x, x))
