@@ -344,7 +344,7 @@ First integrator layout
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 int1 is drawn by script from the kit's PCells (``make layout``), 1266 x
-161 um, 0.204 mm2, with the sixteen DAC units and Cint's 32 units in one
+158 um, 0.201 mm2, with the sixteen DAC units and Cint's 32 units in one
 common-centroid array inside a ring of dummies. ``signoff run
 signoff/int1.toml`` of 2026-12-20 passed DRC, LVS and the planted layout fault,
 and met pm_int1_dm on the extracted netlist at every corner (the figures are
@@ -359,29 +359,30 @@ from the extracted layout).
      - PM diff., phase 1 (deg)
      - OTA1 gain (dB)
    * - tt
-     - 74.80
-     - 83.11
-     - 72.65
+     - 74.60
+     - 82.34
+     - 72.34
      - 51.98
    * - ss_hot
-     - 75.19
-     - 83.06
-     - 72.79
-     - 48.82
+     - 75.32
+     - 82.53
+     - 72.36
+     - 49.11
    * - ss_cold
-     - 75.81
-     - 83.25
-     - 72.07
-     - 51.89
+     - 77.99
+     - 83.42
+     - 71.47
+     - 52.86
    * - ff_cold
-     - 73.26
-     - 84.23
-     - 69.96
+     - 73.04
+     - 83.35
+     - 69.66
      - 53.71
 
 The whole-modulator figures above still come from int1's schematic. With the
-extracted int1 in its place, the settling testbench at ss_cold showed a DAC
-step 1.7 times the schematic's, which is open (``doc/layout.rst``).
+extracted int1 in its place, the settling testbench at ss_cold gives the
+schematic's DAC step (-298.2 and +298.0 mV) and settles in 19.56 ns against
+20 ns (``doc/layout.rst``).
 
 .. image:: img/int1_layout.png
 

@@ -449,7 +449,7 @@ The same run then gave 0.50 and 0.53 V, so the fix is partial and the cause
 is not fully traced. The step is what a bottom plate gives when it keeps part
 of its last reference through phase 1, which points at the input switches'
 gate drive at ss_cold (the boost cap was sized against about 170 fF of line).
-This is open.
+The cause was found later in the bootstraps' delay nodes (see below).
 
 int1 extracted: held operating point walked apart
 -------------------------------------------------
@@ -459,3 +459,41 @@ femtofarads, so x1 walked apart by 0.40 V at ss_hot over those clocks, and the
 loop measured there read 34.6 dB of OTA1 gain. The held point now gives both
 Cint voltages their mean, where the modulator's loop keeps x1, and the same
 corner reads 48.8 dB.
+
+int1 extracted: bootstrap delay nodes in the channel
+----------------------------------------------------
+The DAC step on the extracted int1 (-503 and +527 mV at ss_cold against -294
+and +297 mV on the schematic) came from the bootstraps. Each bootstrap times
+its boost with two slow inverters, MD1 and MD2 driving early, and MD3 and MD4
+driving late, which were sized for the few femtofarads of gate they drive. In
+the drawing early, late and h climbed about 30 um to lanes at the top of the
+channel and carried 25 to 33 fF each, part of it to p1b, to each other and to
+the boosted line, which swing against them. At ss_cold early then crossed
+mid-supply 1.3 ns after p1b fell, against 0.3 ns in the schematic, and late
+fell 0.6 ns after that. MH3 held MG off until then, and MG opened while MD
+still held the line down, so both paths conducted together and emptied much of
+the boost cap. The line reached only
+vin + 0.58 V instead of vin + 0.91 V, the input switches hardly conducted, and
+the bottom plates kept most of their last reference plus the kick from p1 (one
+plate sat at 1.18 V with vin at 0.6 V). The summing nodes settled at 60 mV
+rather than near vcmi, because the sampled common mode was wrong as well.
+
+The DAC itself was not the cause. The extraction holds the right caps, and
+the top plates see at most 1.4 fF from any clock. The bottom-plate tracks do
+couple strongly (about 100 fF to a neighbouring bottom plate, or to p1 or
+p1b), but they are driven at both ends of the charge transfer. With the
+extracted capacitors on early and late taken out of a copy of the netlist
+(106 fF over both bootstraps) and nothing else changed, int1_settle at ss_cold
+gave -294 and +302 mV.
+
+Nets whose span clears every shield now take lanes in the shield band, next to
+the supply tracks, so their straps are short. This cut early, late and h to 17
+to 23 fF and each boosted line from 116 and 131 fF to 60 and 64 fF, and
+int1_settle at ss_cold gives -298.2 and +298.0 mV. The delay nodes still carry
+about four times their gate load, and at ss_cold the boosted lines come down
+about 2 ns into phase 2, after the reference switches have closed. MD1 and MD4
+at 1 um instead of 0.3 um (tried in a copy of the netlist) moved the settling
+time by only 0.03 ns, so the late discharge is not what makes the extracted
+int1 settle in 19.56 ns, against 18.9 ns for the first layout with the
+bootstraps' wiring removed and 16.9 ns on the schematic. That difference is
+not traced.

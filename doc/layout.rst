@@ -98,6 +98,15 @@ In the MIM array each net has one strap per column, and every top-plate strap
 and every strap of Cint's output plates (x1p, x1n) runs between two grounded
 Metal4 straps.
 
+The shields take up the bottom 25 um of the channel, but only where the
+shielded nets run (from x = 637 to 1262 um). A net whose track stays clear of
+every shield by 0.6 um takes a lane in that band instead of one above it, so
+its straps are short. Most local nets of the bootstraps and the DAC slices sit
+there, among them the boosted lines and the bootstraps' delay nodes (early,
+late and h). Those nodes are driven by inverters sized for a few femtofarads,
+and with the longer straps above the shields they made the boost late at
+ss_cold (see the failure notes).
+
 Ports
 -----
 
@@ -137,14 +146,15 @@ testbench on the extracted netlist at the four corners. While drawing,
 ``signoff extract signoff/int1.toml int1`` writes ``build/extracted/int1.spice``
 in seconds.
 
-The block is 1266 x 161 um, 0.204 mm2 (int1.area_um2 = 204,305 in the run
-below). The row is 15 um high, the channel 45 um and the MIM band 99 um.
+The block is 1266 x 158 um, 0.201 mm2 (int1.area_um2 = 200,506 in the run
+below). The row is 15 um high, the channel 42 um and the MIM band 99 um.
 
-The run below is ``signoff run -j 4 signoff/int1.toml`` of 2026-12-20 on the
-layout as described here, with the loop-gain testbench holding both Cint
-voltages at their mean (see below). It ended SIGNOFF PASS: lock, DRC, LVS (290
-devices and 28 ports), the extraction and the planted fault passed, and
-pm_int1_dm was met at every corner on the extracted netlist.
+The run below is ``signoff run -j 1 signoff/int1.toml`` of 2026-12-20 on the
+layout as described here (shield band included), with the loop-gain testbench
+holding both Cint voltages at their mean (see below). It ended SIGNOFF PASS:
+lock, DRC, LVS, the extraction and the planted fault passed, and pm_int1_dm
+was met at every corner on the extracted netlist. It took 30.6 minutes of
+CPU.
 
 .. list-table:: int1_ac at tt, schematic and extracted layout
    :header-rows: 1
@@ -154,19 +164,19 @@ pm_int1_dm was met at every corner on the extracted netlist.
      - Extracted
    * - Phase margin, differential, phase 2 (deg)
      - 74.19
-     - 74.80
+     - 74.60
    * - Phase margin, common mode, phase 2 (deg)
      - 82.96
-     - 83.11
+     - 82.34
    * - Crossover, differential, phase 2 (MHz)
      - 164.5
-     - 128.6
+     - 128.8
    * - OTA1 gain in place (dB)
      - 51.99
      - 51.98
    * - Phase margin, differential, phase 1 (deg)
      - 72.17
-     - 72.65
+     - 72.34
 
 The schematic column is ``signoff sim signoff/firsigma.toml int1_ac --corner
 tt``, the schematic with its estimated wire loads, and the extracted column is
@@ -182,29 +192,36 @@ the tt run of the run above.
      - PM diff., phase 1 (deg)
      - OTA1 gain (dB)
    * - tt
-     - 74.80
-     - 83.11
-     - 128.6
-     - 72.65
+     - 74.60
+     - 82.34
+     - 128.8
+     - 72.34
      - 51.98
    * - ss_hot
-     - 75.19
-     - 83.06
-     - 103.2
-     - 72.79
-     - 48.82
+     - 75.32
+     - 82.53
+     - 103.8
+     - 72.36
+     - 49.11
    * - ss_cold
-     - 75.81
-     - 83.25
-     - 146.7
-     - 72.07
-     - 51.89
+     - 77.99
+     - 83.42
+     - 149.7
+     - 71.47
+     - 52.86
    * - ff_cold
-     - 73.26
-     - 84.23
-     - 152.8
-     - 69.96
+     - 73.04
+     - 83.35
+     - 153.1
+     - 69.66
      - 53.71
+
+Moving the local nets into the shield band also repacked the lanes above it,
+and the OTA's tail node now runs beside p2 (41 fF) and has 79 fF to foldn
+(31 fF before). The output common-mode error that the testbench prints for
+phase 1 grew from about 1 mV to -3.3 to -4.7 mV over the corners, against the
+5 mV that the testbench allows. Keeping the upper lanes as they were, and
+moving only the nets that clear the shields, would avoid this.
 
 The extracted loop is slower than the schematic's, mostly because of the
 wiring on the summing nodes (0.24 pF each) and on x1 (0.23 pF), which lower the
@@ -223,31 +240,39 @@ Settling in the modulator's testbench
 -------------------------------------
 
 int1_settle belongs to the modulator's configuration, which still simulates
-the schematic. We ran it once at ss_cold on the extracted int1 from a
-configuration in ``build/`` that differs from ``signoff/firsigma.toml`` only by
-int1's layout key (``signoff sim build/firsigma_drawn.toml int1_settle
---corner ss_cold``, 14.3 minutes of CPU), and on the schematic with
-``signoff sim signoff/firsigma.toml int1_settle --corner ss_cold`` (8.6
-minutes).
+the schematic. We ran it at ss_cold on the extracted int1 from a configuration
+in ``build/`` that differs from ``signoff/firsigma.toml`` only by int1's
+``layout``, ``schematic`` and ``parasitics`` keys (``signoff sim
+build/xstep/firsigma_drawn.toml int1_settle --corner ss_cold``), and on the
+schematic with the same command and ``--schematic``. The first extracted run
+is on the layout before the shield band was used for other nets.
 
 .. list-table:: int1_settle at ss_cold
    :header-rows: 1
 
    * - Figure
      - Schematic
-     - Extracted
-   * - Settling to 0.1 % (ns)
-     - 16.92
-     - 18.47
+     - Extracted, before
+     - Extracted, now
    * - x1 step down / up (mV)
      - -293.8 / 296.6
      - -503.4 / 526.7
+     - -298.2 / 298.0
+   * - Settling to 0.1 % (ns)
+     - 16.92
+     - 18.47
+     - 19.56
+   * - CPU time (min)
+     - 8.7
+     - 11.9
+     - 10.7
 
-The settling figure meets its 20 ns, but the extracted step is 1.7 times the
-schematic's, which is what the DAC gives when the bottom plates keep part of
-their last reference through phase 1. This is open (see the failure notes),
-and the extracted int1 is not ready for the modulator's configuration until
-it is found.
+The step now agrees with the schematic's within 1.5 %. The settling time
+meets its 20 ns with only 0.44 ns to spare. The first layout, with the
+extracted capacitors of the bootstraps' delay nodes taken out of a copy of its
+netlist, settled in 18.9 ns, so most of the difference from the schematic was
+there before this change. The extracted int1 should not replace the schematic
+in the modulator's configuration until that margin is understood.
 
 Limits of this first cut
 ------------------------
