@@ -452,34 +452,33 @@ def assign_tracks(straps, ports):
             tracks[shielded[k]] = y + TRACK / 2
             y += SHIELD_PITCH
 
-    # A net that stays clear of every shield takes a lane in the shield band next to the supplies,
-    # where its straps are short. The bootstrap's delay nodes need this, because their slow
-    # inverters are sized for a few fF and the boost comes late at ss_cold with much more.
-    band_lanes = [float("-inf")] * (int((y - band_low - TRACK) / TRACK_PITCH) if shielded else 0)
-    blocked = [(low, high) for _, low, high in shields] + [spans[net] for net in shielded]
-
-    def clear(low, high):
-        return all(high + 0.6 < other_low or other_high + 0.6 < low for other_low, other_high in blocked)
-
-    def pack(lanes, low, high):
-        for lane, end in enumerate(lanes):
-            if end + 0.6 < low:
-                lanes[lane] = high
-                return lane
-        return None
-
+    # Every other net is packed into the lanes above the shields first. A net that stays clear
+    # of every shield then moves down to a lane in the shield band next to the supplies, where
+    # its straps are short, and the nets left above keep their lanes and neighbours. The
+    # bootstraps' delay nodes need the band, because their slow inverters are sized for a few
+    # fF and the boost comes late at ss_cold with much more.
     lanes = []
     for net in sorted((n for n in spans if n not in SUPPLIES and n not in shielded), key=lambda n: spans[n]):
         low, high = spans[net]
-        lane = pack(band_lanes, low, high) if clear(low, high) else None
-        if lane is not None:
-            tracks[net] = band_low + TRACK / 2 + lane * TRACK_PITCH
-            continue
-        lane = pack(lanes, low, high)
-        if lane is None:
+        for lane, end in enumerate(lanes):
+            if end + 0.6 < low:
+                lanes[lane] = high
+                break
+        else:
             lanes.append(high)
             lane = len(lanes) - 1
         tracks[net] = y + TRACK / 2 + lane * TRACK_PITCH
+
+    blocked = [(low, high) for _, low, high in shields] + [spans[net] for net in shielded]
+    band = [float("-inf")] * (int((y - band_low - TRACK) / TRACK_PITCH) if shielded else 0)
+    for net in sorted((n for n in spans if n not in SUPPLIES and n not in shielded), key=lambda n: spans[n]):
+        low, high = spans[net]
+        if any(not (high + 0.6 < other_low or other_high + 0.6 < low) for other_low, other_high in blocked):
+            continue
+        lane = next((k for k, end in enumerate(band) if end + 0.6 < low), None)
+        if lane is not None:
+            band[lane] = high
+            tracks[net] = band_low + TRACK / 2 + lane * TRACK_PITCH
     height = y + len(lanes) * TRACK_PITCH + 0.3
     return tracks, spans, shields, height
 
