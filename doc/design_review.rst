@@ -230,9 +230,9 @@ says otherwise.
        terminal pair, and no check covered device voltages.
      - A voltage check of all 537 MOS of int1 and the quantizer in the
        running loop at ff_cold at -1, +1 and +1.5 FS, with a project row at
-       1.6 V. MC's drain junction still sees 1.88 V: an isolated p-well on its
-       source met the row (1.557 V worst) but stopped whole runs at ss_cold
-       in the well's diode model, so it is not in the circuit.
+       1.6 V. MC sits in an isolated p-well on its source, with the n-ring
+       on the well, and MP and MD hold the well at VDDA in phase 1 and at
+       ground in phase 2, so it never floats.
      - ``soa`` (``device_voltage``, pending) and ``test_soa``; the
        exception and the blocks outside the check are pending rows
        ``int1_soa``, ``int2_soa`` and ``clockgen_soa``.

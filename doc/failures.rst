@@ -293,8 +293,8 @@ int1: bootstrap over the 1.6 V device limit
 The first run of the ``soa`` testbench at ff_cold with +1 FS found the
 discharge cascode MC at 1.88 V from drain to bulk, because its drain sits on the
 boosted line while it is off and its bulk is the substrate. An isolated p-well
-tied to its source brought the worst voltage of int1 to 1.54 V, but it is not in
-the circuit (see the next two entries). The same run showed the gate line 1.87 V above the substrate on the
+tied to its source brought the worst voltage of int1 to 1.54 V (see the next
+two entries for what it cost at first). The same run showed the gate line 1.87 V above the substrate on the
 input switches, MI and MH1. A boost low enough to avoid that leaves the switches
 about 0.7 V of gate drive at +FS against a threshold of 0.61 V at ss_cold, so
 the boost stays, and the check leaves out their gate to bulk voltage only while
@@ -314,10 +314,32 @@ Whole modulator: timestep too small in the isolated well's diode
 With MC in the isolated well, mod_dc at ss_cold with 0 FS stopped at 1.38 us
 with "timestep too small", and ngspice named the inner diode of the PDK's
 isolbox model (p-well to n-ring) as the trouble. The soa runs at ff_cold and the
-short drive decks had been too short to meet it. MC is back in the substrate
-with the 500 fF boost capacitor, so its drain junction again sees 1.88 V at
-ff_cold with +FS and the device_voltage row is open. A fix that keeps the
-junction within 1.6 V without the isolbox is still to be found.
+short drive decks had been too short to meet it, so MC went back to the
+substrate for a while.
+
+A run of that circuit to 1.6 us with the bootstrap's nodes saved stopped at
+1.378 us, late in phase 1 and 2.8 ns after the CLK fall that strobes the
+comparators. The bootstrap's own nodes were steady there: the line at 1.467 V,
+and ``mid``, the well, at 0.715 V and creeping up by MC's subthreshold current,
+0.36 V below the n-ring. No junction was forward biased. In phase 1 both MC and
+MD are off, so the well floated, held only by its capacitances (the largest of
+them to the n-ring on VDDA, which moves with the comparators' supply current)
+and by sub-nanoampere paths, and ngspice failed to converge on the isolbox
+diode there. The same netlist with the current OTA1 ran past 1.8 us, so the failure
+depends on the step history and a short run does not show it.
+
+The well is now driven in both phases: a small PMOS, MP, and MD form an
+inverter on ``late``, so ``mid`` sits at VDDA through phase 1 and at ground
+through phase 2. With the n-ring still on VDDA, ``switch_ron`` at ss_cold then
+failed, because the operating point with phase 2 held (the well at ground,
+1.08 V below its n-ring) did not converge, gmin and source stepping included.
+The same deck converged with the n-ring tied to the well and with the isolbox
+left out, and the isolbox alone converges at -40 C with 1.08 V across it, so
+the trouble comes with the rest of the circuit around that reverse-biased diode.
+The n-ring is now tied to the well, so that diode is never biased. With both
+changes mod_dc at ss_cold with 0 FS converts to the end (0.006 % FS, schematic,
+24.7 minutes of one thread), and ``switch_ron`` (10.85 time constants) and
+``int1_settle`` (16.9 ns) at ss_cold read as before.
 
 int2 and clockgen: over 1.6 V in the running loop
 -------------------------------------------------
