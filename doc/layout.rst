@@ -37,9 +37,19 @@ the CMFB switches.
 Within a section the devices are grouped by type and bulk. A group stands on
 its own tap strip (p+ for NMOS, n+ in the group's n-well for PMOS), which is
 tied to the bulk net at both ends. Every NMOS bulk is vssa, the only net that
-taps the substrate. The PMOS wells are vdda, except the input pair (tail), the
-sink reference's pair copies (rtail) and the bootstrap switches MT and MG (the
-boosted top node of their own bootstrap).
+taps the substrate, except the bootstrap's discharge cascode MC. The PMOS wells
+are vdda, except the input pair (tail), the sink reference's pair copies
+(rtail) and the bootstrap switches MT and MG (the boosted top node of their own
+bootstrap).
+
+MC stands alone in the kit's isolbox, an isolated p-well over the buried
+n-layer with an n-well ring around it. Its p+ tap strip and the ring's contacts
+are both strapped to ``mid``, MC's source, as the schematic asks. The ring is
+kept 3 um clear of its neighbours, for the buried layer's 2.2 um spacing to
+other n-wells. The extraction gives the well and the ring as nets only, so the
+LVS schematic leaves the isolbox device out, as it leaves out the estimated
+wire loads, and a simulation of the extracted int1 has no well diodes on
+``mid``.
 
 .. list-table:: Use of the layers
    :header-rows: 1
