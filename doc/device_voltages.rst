@@ -90,9 +90,9 @@ MC and MD. A small PMOS, MP, and MD form an inverter on the delayed phase
 
 The junction between the well and its n-ring is never biased, and the deep
 n-well's junction to the substrate sees ``mid``, between ground and VDDA. The
-n-ring is not on VDDA, because the PDK's well to n-ring diode in reverse bias
-made ngspice fail at ss_cold, and a well that nothing drove in phase 1 floated
-there (see the failure notes for both).
+n-ring is tied to the well rather than to VDDA because ngspice failed at
+ss_cold with the well diode in reverse bias, and the well is driven in phase 1
+because a floating well stopped a whole run (see the failure notes for both).
 
 Results
 -------
