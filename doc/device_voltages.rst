@@ -126,10 +126,11 @@ The row is met at every input, with only 2 mV to spare at +1.5 FS. That
 figure comes from a moment when the line is already high but the switch's
 channel is not yet inverted from end to end, so VGB still counts. The earlier
 isolbox run gave 1.557 V at the same place, and the same circuit with the
-n-ring on VDDA gave 1.575 V for int1. MC_DETAIL The threshold measured at
-ff_cold is 0.511 V. int2 and the clock generator go past 1.6 V in
-the same runs (1.67 V and 1.61 V at +1.5 FS). They are not in the row, and the
-failure notes give the devices.
+n-ring on VDDA gave 1.575 V for int1. The bench's +1.5 FS deck, cut to 450 ns
+and run by hand, puts MC at 1.34 V at most (VGD) and MP and MD at 1.40 V at
+most. The threshold measured at ff_cold is 0.511 V. int2 and the clock
+generator go past 1.6 V in the same runs (1.67 V and 1.61 V at +1.5 FS). They
+are not in the row, and the failure notes give the devices.
 
 The whole modulator with this bootstrap converts at ss_cold, which is where
 the isolbox had stopped it:
