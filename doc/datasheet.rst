@@ -278,7 +278,7 @@ Settling, offset, switches, device voltages
      - not run
      - not run
      - not run
-     - 2.018 (missed)
+     - 1.598
 
 The sign-off run draws comparator mismatch at tt only. The voltage check runs
 at ff_cold, the highest supply, at -1, +1 and +1.5 FS, and leaves out the gate

@@ -233,7 +233,7 @@ says otherwise.
        1.6 V. MC sits in an isolated p-well on its source, with the n-ring
        on the well, and MP and MD hold the well at VDDA in phase 1 and at
        ground in phase 2, so it never floats.
-     - ``soa`` (``device_voltage``, pending) and ``test_soa``; the
+     - ``soa`` (``device_voltage``) and ``test_soa``; the
        exception and the blocks outside the check are pending rows
        ``int1_soa``, ``int2_soa`` and ``clockgen_soa``.
    * - C9

@@ -49,7 +49,7 @@ datasheet (`doc/datasheet.rst`) gives the full tables.
 | int1 settling to 0.1 % of a full DAC step | 20 ns | 16.9 ns at ss_cold (3.1 ns margin), 16.1 ns at ss_hot | schematic, int1_settle, CI run |
 | comparator offset sigma at its input, 30 samples at tt | 5 mV (1.2 mV target) | 1.14 mV (3.86 mV margin, 0.06 mV inside the target) | schematic, comp_offset, CI run |
 | input-referred in-band noise at 125 C, an estimate | 100 uVrms | 54.5 uVrms at ff_cold (45.5 uV margin), 52.6 to 53.2 elsewhere | schematic estimate, noise, CI run |
-| largest MOS terminal voltage in int1 and the quantizer, ff_cold | 1.6 V | 2.018 V at ff_cold, MC's drain to bulk in the bootstrap (missed); -1, +1, +1.5 FS give 1.880, 1.880, 2.018 V | schematic, soa, CI run |
+| largest MOS terminal voltage in int1 and the quantizer, ff_cold | 1.6 V | 1.598 V at +1.5 FS (2 mV margin), an input switch's gate to bulk while its line rises; -1, +1 FS give 1.558 V | schematic, soa, CI run |
 | slowest mid-rail switch, time constants in its time | 7 | 10.85 at ss_cold (3.85 margin) | schematic, switch_ron, CI run |
 | scrambler logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic_tb, CI run |
 | SNDR at -3 dBFS with calibration | 60 dB | not measured | model, not built |
