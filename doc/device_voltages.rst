@@ -148,3 +148,8 @@ the isolbox had stopped it:
      - 0.770
      - 1.329
      - 24.7
+   * - ``mod_dc --corner ff_cold --at vin_fs=0.5``
+     - 0.108
+     - 0.670
+     - 1.902
+     - 31.4
