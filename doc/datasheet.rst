@@ -343,8 +343,8 @@ ss_hot and ss_cold give the same figures because the row runs at 125 C.
 First integrator layout
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-int1 is drawn by script from the kit's PCells (``make layout``), 1266 x
-158 um, 0.201 mm2, with the sixteen DAC units and Cint's 32 units in one
+int1 is drawn by script from the kit's PCells (``make layout``), 1301 x
+163 um, 0.212 mm2, with the sixteen DAC units and Cint's 32 units in one
 common-centroid array inside a ring of dummies. ``signoff run
 signoff/int1.toml`` of 2026-12-20 passed DRC, LVS and the planted layout fault,
 and met pm_int1_dm on the extracted netlist at every corner (the figures are
@@ -359,24 +359,24 @@ from the extracted layout).
      - PM diff., phase 1 (deg)
      - OTA1 gain (dB)
    * - tt
-     - 74.60
-     - 82.34
-     - 72.34
+     - 74.81
+     - 83.11
+     - 72.65
      - 51.98
    * - ss_hot
-     - 75.32
-     - 82.53
-     - 72.36
+     - 75.46
+     - 83.14
+     - 72.65
      - 49.11
    * - ss_cold
-     - 77.99
-     - 83.42
-     - 71.47
+     - 77.98
+     - 84.01
+     - 71.73
      - 52.86
    * - ff_cold
-     - 73.04
-     - 83.35
-     - 69.66
+     - 73.26
+     - 84.23
+     - 69.96
      - 53.71
 
 The whole-modulator figures above still come from int1's schematic. With the

@@ -156,15 +156,14 @@ testbench on the extracted netlist at the four corners. While drawing,
 ``signoff extract signoff/int1.toml int1`` writes ``build/extracted/int1.spice``
 in seconds.
 
-The block is 1266 x 158 um, 0.201 mm2 (int1.area_um2 = 200,506 in the run
-below). The row is 15 um high, the channel 42 um and the MIM band 99 um.
+The block is 1301 x 163 um, 0.212 mm2 (int1.area_um2 = 2.12e+05 in the run
+below).
 
-The run below is ``signoff run -j 1 signoff/int1.toml`` of 2026-12-20 on the
-layout as described here (shield band included), with the loop-gain testbench
-holding both Cint voltages at their mean (see below). It ended SIGNOFF PASS:
-lock, DRC, LVS, the extraction and the planted fault passed, and pm_int1_dm
-was met at every corner on the extracted netlist. It took 30.6 minutes of
-CPU.
+The run below is ``signoff run signoff/int1.toml`` of 2026-12-20 on the
+layout as described here (shield band and MC's isolbox included), with the
+loop-gain testbench holding both Cint voltages at their mean (see below). It
+ended SIGNOFF PASS: lock, DRC, LVS, the extraction and the planted fault
+passed, and pm_int1_dm was met at every corner on the extracted netlist.
 
 .. list-table:: int1_ac at tt, schematic and extracted layout
    :header-rows: 1
@@ -174,19 +173,19 @@ CPU.
      - Extracted
    * - Phase margin, differential, phase 2 (deg)
      - 74.19
-     - 74.60
+     - 74.81
    * - Phase margin, common mode, phase 2 (deg)
      - 82.96
-     - 82.34
+     - 83.11
    * - Crossover, differential, phase 2 (MHz)
      - 164.5
-     - 128.8
+     - 128.6
    * - OTA1 gain in place (dB)
      - 51.99
      - 51.98
    * - Phase margin, differential, phase 1 (deg)
      - 72.17
-     - 72.34
+     - 72.65
 
 The schematic column is ``signoff sim signoff/firsigma.toml int1_ac --corner
 tt``, the schematic with its estimated wire loads, and the extracted column is
@@ -202,36 +201,37 @@ the tt run of the run above.
      - PM diff., phase 1 (deg)
      - OTA1 gain (dB)
    * - tt
-     - 74.60
-     - 82.34
-     - 128.8
-     - 72.34
+     - 74.81
+     - 83.11
+     - 128.6
+     - 72.65
      - 51.98
    * - ss_hot
-     - 75.32
-     - 82.53
+     - 75.46
+     - 83.14
      - 103.8
-     - 72.36
+     - 72.65
      - 49.11
    * - ss_cold
-     - 77.99
-     - 83.42
+     - 77.98
+     - 84.01
      - 149.7
-     - 71.47
+     - 71.73
      - 52.86
    * - ff_cold
-     - 73.04
-     - 83.35
-     - 153.1
-     - 69.66
+     - 73.26
+     - 84.23
+     - 152.8
+     - 69.96
      - 53.71
 
-Moving the local nets into the shield band also repacked the lanes above it,
-and the OTA's tail node now runs beside p2 (41 fF) and has 79 fF to foldn
-(31 fF before). The output common-mode error that the testbench prints for
-phase 1 grew from about 1 mV to -3.3 to -4.7 mV over the corners, against the
-5 mV that the testbench allows. Keeping the upper lanes as they were, and
-moving only the nets that clear the shields, would avoid this.
+The nets above the shields are packed first, as they were before the band was
+used, and only then do the nets that clear every shield move down into it, so
+the OTA's nets keep their lanes and neighbours. The output common-mode error
+that the testbench prints stays within 1.1 mV in both phases at every corner.
+A first version that filled the band first repacked the lanes above it, put
+the OTA's tail node beside p2 (41 fF), and the phase-1 error grew to -4.7 mV
+against the testbench's 5 mV.
 
 The extracted loop is slower than the schematic's, mostly because of the
 wiring on the summing nodes (0.24 pF each) and on x1 (0.23 pF), which lower the

@@ -41,7 +41,7 @@ datasheet (`doc/datasheet.rst`) gives the full tables.
 | start-up (integrators' CM within 30 mV) | 2 us | 0.77 us at ss_hot and ss_cold (1.23 us margin), 0.67 us at tt and ff_cold | schematic, mod_dc, CI run |
 | analog power at 1.2 V, tt | 3.2 mW | 1.62 mW (1.58 mW margin) | schematic, mod_dc, CI run |
 | int1 phase margin, differential / CM, phase 2 | 60 deg | 72.1 (ff_cold) / 83.0 (tt) deg | schematic, int1_ac, CI run |
-| int1 phase margin, differential, phase 2, extracted | 60 deg | 73.0 deg at ff_cold (13.0 margin), 74.6 to 78.0 elsewhere | extracted layout, int1_ac in `signoff/int1.toml`, layout run |
+| int1 phase margin, differential, phase 2, extracted | 60 deg | 73.3 deg at ff_cold (13.3 margin), 74.8 to 78.0 elsewhere | extracted layout, int1_ac in `signoff/int1.toml`, layout run |
 | int1 phase margin, differential / CM, phase 1 | 60 deg | 68.1 (ss_cold) / 93.5 (ff_cold) deg | schematic, int1_ac, CI run |
 | OTA1 DC gain in place (stretch, ss_cold) | 55 dB | 52.9 dB at ss_cold (49.1 to 53.7 over corners), missed | schematic, int1_ac, CI run |
 | int2 phase margin, differential / CM, phase 2 | 60 deg | 77.3 (ff_cold) / 91.9 (ff_cold) deg | schematic, int2_ac, CI run |
