@@ -427,6 +427,47 @@ and ff_cold: the 30 open-loop clocks before the held point leave the output
 common mode 6.4 to 9.5 mV from VCM in phase 1 against the bench's 5 mV. The cause is
 not traced.
 
+Whole modulator: a looser step control stops at the clock generator
+-------------------------------------------------------------------
+With XSPICE devices in the deck ngspice runs at trtol 1, and ``set xtrtol``
+raises it again. Whole mod_dc runs with a raised xtrtol stopped on "timestep
+too small" with no node named, always 27.1 to 27.9 ns into a clock, about
+2.5 ns after CLK falls. A rerun with the clock generator's nodes saved shows
+the slow-rise line ``sb`` at 0.70 V and still rising at the last accepted
+point (ss_cold), with its inverter's output ``s`` half way down. This is the
+hazard of the early-strobe lines again, here in the delay that ends p1. An
+iteration limit of 100 and a minimum breakpoint spacing of 1 ps gave exactly
+the same counts and the same stop, so the cut comes from the truncation
+estimate, not from Newton failures or breakpoints.
+
+Of the settings tried, only a damped trapezoidal rule got past it, so mod_dc
+now runs with xtrtol 3, ``xmu=0.3`` and a 1 ns step limit. The runs below are
+schematic decks written by the bench, changed only in their options
+(build/steps on the steps branch, 2026-12-20, with up to three runs at a time
+on a loaded machine). The last CI run, at trtol 1 and a 2 ns limit, gave 0.078
+% FS at tt and 0.060 % FS at ss_cold, at 10 to 12 s of CPU a clock.
+
+===================  =======  =======  =======  ===========  ============
+Options              Corner   Input    Reached  CPU a clock  Error (% FS)
+===================  =======  =======  =======  ===========  ============
+xtrtol 3             ss_cold  +0.5     3.33 us  6.4 s        stopped
+xtrtol 7             ss_cold  +0.5     3.88 us  4.7 s        stopped
+xtrtol 7, 1 ns       tt       +0.5     0.43 us  6.4 s        stopped
+xtrtol 7, 1 ns       tt       -0.4375  3.53 us  5.3 s        stopped
+xtrtol 7, 1 ns       ss_cold  +0.5     8.00 us  4.6 s        -0.679
+xtrtol 3, 1 ns       ss_cold  +0.5     0.53 us  8.5 s        stopped
+xtrtol 3, 1 ns       tt       +0.5     8.00 us  8.2 s        0.078
+xtrtol 3, 1 ns, xmu  tt       +0.5     8.00 us  7.7 s        0.078
+xtrtol 3, 1 ns, xmu  ss_cold  +0.5     8.00 us  8.1 s        0.060
+===================  =======  =======  =======  ===========  ============
+
+Note that xtrtol 7 moves the mean code by 0.74 % FS where it runs to the end,
+so a cheaper step control has to be checked for its codes as well as for
+whether it finishes. The saving of the new options is modest, about 230
+accepted points a clock against about 320 at trtol 1 (tt, 40 clocks), and they
+have been run whole only at the two corners above, not at -0.5, 0 or -0.4375 FS
+nor at ss_hot and ff_cold.
+
 int1 layout: wire loads refused by LVS
 --------------------------------------
 LVS refuses the kit's ``cparasitic`` in a schematic as an ideal element that
