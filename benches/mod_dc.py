@@ -63,18 +63,11 @@ rclk clk_drive clk 50
 vreset rst_drive 0 pwl(0 0 {reset} 0 {reset_edge} {vddd})
 rreset rst_drive rst_n 50
 
-* The XSPICE devices make ngspice drop trtol to 1, and it then rejects about
-* one step in four. We set it to 3, but that alone stops on "timestep too small"
-* where the clock generator's slow lines trip their inverters, so the trapezoidal
-* rule is damped and the step limit halved as well.
-.option xmu=0.3
 
 .save {saves}
 .control
 set num_threads=1
-set xtrtol=3
-tran 0.5n {stop} 0 1n
-rusage all
+tran 0.5n {stop} 0 2n
 wrdata mod_dc.dat {signals}
 .endc
 .end

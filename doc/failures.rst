@@ -440,12 +440,15 @@ iteration limit of 100 and a minimum breakpoint spacing of 1 ps gave exactly
 the same counts and the same stop, so the cut comes from the truncation
 estimate, not from Newton failures or breakpoints.
 
-Of the settings tried, only a damped trapezoidal rule got past it, so mod_dc
-now runs with xtrtol 3, ``xmu=0.3`` and a 1 ns step limit. The runs below are
-schematic decks written by the bench, changed only in their options
-(build/steps on the steps branch, 2026-12-20, with up to three runs at a time
-on a loaded machine). The last CI run, at trtol 1 and a 2 ns limit, gave 0.078
-% FS at tt and 0.060 % FS at ss_cold, at 10 to 12 s of CPU a clock.
+Of the settings tried, only a damped trapezoidal rule (xtrtol 3, ``xmu=0.3``
+and a 1 ns step limit) ran whole at tt and ss_cold with +0.5 FS and matched the
+codes, but it stopped in the same place at ss_cold with -0.4375 FS (1.23 us)
+and -0.5 FS (0.48 us), so no setting holds and mod_dc stays at trtol 1. The
+runs below are schematic decks written by the bench, changed only in their
+options (build/steps on the steps branch, 2026-12-20, with up to three runs at
+a time on a loaded machine). The last CI run, at trtol 1 and a 2 ns limit, gave
+0.078 % FS at tt and 0.060 % FS at ss_cold with +0.5 FS, at 10 to 12 s of CPU a
+clock.
 
 ===================  =======  =======  =======  ===========  ============
 Options              Corner   Input    Reached  CPU a clock  Error (% FS)
@@ -459,14 +462,16 @@ xtrtol 3, 1 ns       ss_cold  +0.5     0.53 us  8.5 s        stopped
 xtrtol 3, 1 ns       tt       +0.5     8.00 us  8.2 s        0.078
 xtrtol 3, 1 ns, xmu  tt       +0.5     8.00 us  7.7 s        0.078
 xtrtol 3, 1 ns, xmu  ss_cold  +0.5     8.00 us  8.1 s        0.060
+xtrtol 3, 1 ns, xmu  ss_cold  -0.4375  1.23 us  8.2 s        stopped
+xtrtol 3, 1 ns, xmu  ss_cold  -0.5     0.48 us  8.5 s        stopped
 ===================  =======  =======  =======  ===========  ============
 
 Note that xtrtol 7 moves the mean code by 0.74 % FS where it runs to the end,
 so a cheaper step control has to be checked for its codes as well as for
-whether it finishes. The saving of the new options is modest, about 230
-accepted points a clock against about 320 at trtol 1 (tt, 40 clocks), and they
-have been run whole only at the two corners above, not at -0.5, 0 or -0.4375 FS
-nor at ss_hot and ff_cold.
+whether it finishes. The node was read in one run only, but every stop fell at
+the same point of the clock, so the fix most likely belongs in the clock
+generator: a delay whose lines have sharp edges, as the early-strobe entries
+found. The last two rows come from runs set to stop after 60 clocks.
 
 int1 layout: wire loads refused by LVS
 --------------------------------------
