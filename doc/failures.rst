@@ -464,6 +464,7 @@ xtrtol 3, 1 ns, xmu  tt       +0.5     8.00 us  7.7 s        0.078
 xtrtol 3, 1 ns, xmu  ss_cold  +0.5     8.00 us  8.1 s        0.060
 xtrtol 3, 1 ns, xmu  ss_cold  -0.4375  1.23 us  8.2 s        stopped
 xtrtol 3, 1 ns, xmu  ss_cold  -0.5     0.48 us  8.5 s        stopped
+xtrtol 3, 1 ns, xmu  tt       -0.4375  3.00 us  7.5 s        no window
 ===================  =======  =======  =======  ===========  ============
 
 Note that xtrtol 7 moves the mean code by 0.74 % FS where it runs to the end,
@@ -471,7 +472,8 @@ so a cheaper step control has to be checked for its codes as well as for
 whether it finishes. The node was read in one run only, but every stop fell at
 the same point of the clock, so the fix most likely belongs in the clock
 generator: a delay whose lines have sharp edges, as the early-strobe entries
-found. The last two rows come from runs set to stop after 60 clocks.
+found. The last three rows come from runs set to stop after 60 clocks,
+too short for the bench's window.
 
 int1 layout: wire loads refused by LVS
 --------------------------------------
