@@ -381,7 +381,7 @@ from the extracted layout).
 
 The whole-modulator figures above still come from int1's schematic. With the
 extracted int1 in its place, the settling testbench at ss_cold gives the
-schematic's DAC step (-298.2 and +298.0 mV) and settles in 19.56 ns against
+schematic's DAC step (-293.6 and +302.8 mV) and settles in 18.38 ns against
 20 ns (``doc/layout.rst``).
 
 .. image:: img/int1_layout.png

@@ -591,11 +591,12 @@ gave -294 and +302 mV.
 Nets whose span clears every shield now take lanes in the shield band, next to
 the supply tracks, so their straps are short. This cut early, late and h to 17
 to 23 fF and each boosted line from 116 and 131 fF to 60 and 64 fF, and
-int1_settle at ss_cold gives -298.2 and +298.0 mV. The delay nodes still carry
-about four times their gate load, and at ss_cold the boosted lines come down
-about 2 ns into phase 2, after the reference switches have closed. MD1 and MD4
-at 1 um instead of 0.3 um (tried in a copy of the netlist) moved the settling
-time by only 0.03 ns, so the late discharge is not what makes the extracted
-int1 settle in 19.56 ns, against 18.9 ns for the first layout with the
-bootstraps' wiring removed and 16.9 ns on the schematic. That difference is
-not traced.
+int1_settle at ss_cold gave -298.2 and +298.0 mV. Filling the band first
+repacked the lanes above it and slowed the settling to 19.56 ns, and MD1 and
+MD4 at 1 um instead of 0.3 um (tried in a copy of the netlist) moved that by
+only 0.03 ns. The nets above the shields now keep their lanes, and only then do
+the nets that clear the shields move down. With MC's isolbox also drawn, the
+extracted int1 gives -293.6 and +302.8 mV and settles in 18.38 ns at ss_cold,
+against 16.9 ns on the schematic. The delay nodes still carry about four times
+their gate load, and at ss_cold the boosted lines come down about 2 ns into
+phase 2, after the reference switches have closed.

@@ -255,7 +255,9 @@ in ``build/`` that differs from ``signoff/firsigma.toml`` only by int1's
 ``layout``, ``schematic`` and ``parasitics`` keys (``signoff sim
 build/xstep/firsigma_drawn.toml int1_settle --corner ss_cold``), and on the
 schematic with the same command and ``--schematic``. The first extracted run
-is on the layout before the shield band was used for other nets.
+is on the layout before the shield band was used for other nets, and the last
+one (``build/pre/firsigma_drawn.toml`` in the same way) on the layout as it is
+now, with MC's isolbox.
 
 .. list-table:: int1_settle at ss_cold
    :header-rows: 1
@@ -267,22 +269,17 @@ is on the layout before the shield band was used for other nets.
    * - x1 step down / up (mV)
      - -293.8 / 296.6
      - -503.4 / 526.7
-     - -298.2 / 298.0
+     - -293.6 / 302.8
    * - Settling to 0.1 % (ns)
      - 16.92
      - 18.47
-     - 19.56
-   * - CPU time (min)
-     - 8.7
-     - 11.9
-     - 10.7
+     - 18.38
 
-The step now agrees with the schematic's within 1.5 %. The settling time
-meets its 20 ns with only 0.44 ns to spare. The first layout, with the
-extracted capacitors of the bootstraps' delay nodes taken out of a copy of its
-netlist, settled in 18.9 ns, so most of the difference from the schematic was
-there before this change. The extracted int1 should not replace the schematic
-in the modulator's configuration until that margin is understood.
+The step now agrees with the schematic's within 2 %, and the settling time
+meets its 20 ns with 1.6 ns to spare. The first layout, with the extracted
+capacitors of the bootstraps' delay nodes taken out of a copy of its netlist,
+settled in 18.9 ns, so the rest of the difference from the schematic is the
+wiring on the summing nodes and x1 (see above).
 
 Limits of this first cut
 ------------------------

@@ -75,14 +75,14 @@ followed by the pending list:
 
     make test
 
-int1 is drawn by `layout/int1.py` (`make layout`), 0.201 mm2, DRC clean and
+int1 is drawn by `layout/int1.py` (`make layout`), 0.212 mm2, DRC clean and
 LVS matched; `doc/layout.rst` describes it. The "layout run" above is
-`signoff run -j 1 signoff/int1.toml` of 2026-12-20 on the current layout,
-which ended SIGNOFF PASS. The whole modulator still simulates int1's
-schematic. On the extracted int1 the settling testbench at ss_cold now gives
-the schematic's DAC step (-298.2 and +298.0 mV against -293.8 and +296.6 mV),
-but settles in 19.56 ns against 20, because the bootstraps' delay inverters
-are slow with their drawn wiring (see `doc/failures.rst`).
+`signoff run signoff/int1.toml` of 2026-12-20 on the current layout, which
+ended SIGNOFF PASS. The whole modulator still simulates int1's schematic. On
+the extracted int1 the settling testbench at ss_cold now gives the
+schematic's DAC step (-293.6 and +302.8 mV against -293.8 and +296.6 mV) and
+settles in 18.38 ns against 16.92 ns on the schematic (see the pending list
+for what else keeps the schematic there).
 
 Three longer runs sit outside CI. `make crossed` runs each block's short
 testbench at the crossed corners of process, supply, temperature and passives
