@@ -275,9 +275,12 @@ says otherwise.
      - The full boost stays, because a line held under 1.6 V leaves too
        little drive. VGB of the input switches, MI and MH1 is left out of the
        check only while VGS and VGD both exceed the threshold measured at the
-       corner, because the inverted channel then shields the oxide.
-     - ``soa`` and ``test_soa``, which shows that every other excess is
-       flagged; pending row ``int1_soa`` states the exception.
+       corner, because the inverted channel then shields the oxide. The
+       discharge cascode MC, whose drain junction saw the line, stands in
+       an isolated p-well driven with its source, so nothing else is exempt.
+     - ``soa`` (``device_voltage`` met at ff_cold) and ``test_soa``, which
+       shows that every other excess is flagged; pending row ``int1_soa``
+       states the exception.
    * - P3
      - serious
      - OTA1's thermal noise is sampled, so integrating the resistor-fed
