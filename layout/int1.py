@@ -199,7 +199,7 @@ def isolated_well(canvas, straps, net, x0, y0, x1, y1):
     """The kit's isolbox around the inner box, with its n-ring contacted and tied to net."""
     inner_w, inner_h = snap(x1 - x0), snap(y1 - y0)
     cell = canvas.pcell("isolbox", {"l": f"{inner_w + 2 * ISO_RING:.3f}u", "w": f"{inner_h + 2 * ISO_RING:.3f}u",
-                                    "cont_ring": "O", "diode_layer": "nil"})
+                                    "cont_ring": "O"})
     canvas.place(cell, x0, y0)
     # straps from the ring's top corners, clear of the devices' own straps
     ring_y = round(y1 + ISO_RING / 2, 2)
