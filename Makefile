@@ -29,11 +29,10 @@ PYTHON_EXE ?= python3
 layout: build/layout/int1.gds build/layout/int1_lvs.sp
 
 # LVS compares int1's devices; the estimated wire loads of the schematic leave, since the extraction
-# carries the drawn wiring in their place. The isolbox leaves too, because the extraction gives its
-# well and n-ring as nets, not as a device.
+# carries the drawn wiring in their place
 build/layout/int1_lvs.sp: analog/int1.sp
 	mkdir -p build/layout
-	grep -v -i -e ' cparasitic ' -e ' isolbox ' $< > $@
+	grep -v -i ' cparasitic ' $< > $@
 
 build/layout/int1.gds: layout/int1.py analog/int1.sp python/firsigma/netlist.py
 	$(PYTHON_EXE) layout/int1.py $@

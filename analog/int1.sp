@@ -127,14 +127,9 @@ XMH3 h early vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 * MB first drops the line from its boosted level to about vdda through MG. MH3 then opens MG, and
 * only after that MD discharges the line through the cascode MC, so the boost cap keeps its charge
 * and neither plate is dragged below ground. MC's gate sits at vdda, which keeps its drain-gate and
-* drain-source voltages in bounds while the line is boosted.
-* MC sits in an isolated p-well on mid, because in the substrate its drain junction would see the
-* whole line (1.88 V at ff_cold with +FS). MP and MD drive mid as an inverter on late, so the well is
-* held at vdda in p1 and at ground in p2 and never floats. The n-ring is tied to the well, not to
-* vdda, because the kit's p-well to n-ring diode fails to converge in reverse bias at ss_cold.
-XMC boost vdda mid mid sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, off in p1 with its source at vdda
-XISO mid mid vssa isolbox w=5u l=5u ; MC's p-well and n-ring both on mid, a 5 um box around MC
-XMP mid late vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, lifts mid with its well and n-ring, about 20 fF, early in p1
+* drain-source voltages in bounds while the line is boosted. Its drain junction still sees the whole
+* line (1.88 V at ff_cold with +FS) while MC carries no current.
+XMC boost vdda mid vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, mid stays below vdda
 XMD mid late vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; final discharge to ground
 
 * delays for MH3 and the second step

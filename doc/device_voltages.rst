@@ -61,45 +61,22 @@ source is 0.61 V at ss_cold, so that switch would barely conduct at the top of
 the input range, and not at all beyond it. The full boost is kept and the gate
 to bulk voltage is exempt as described above.
 
-The discharge cascode in its own well
--------------------------------------
-
-The discharge cascode MC cannot be handled that way, because a drain junction
-to the substrate would see the whole line while MC is off (1.88 V at ff_cold
-with +FS). MC is placed in an isolated p-well (the PDK's isolbox, a 5 um square)
-whose well and n-ring are both tied to MC's source, the node ``mid`` between
-MC and MD. A small PMOS, MP, and MD form an inverter on the delayed phase
-``late``, so ``mid`` and the well are driven in both phases:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Phase
-     - ``late``
-     - ``mid`` and MC's well
-     - MC
-   * - p1 (line boosted)
-     - low
-     - VDDA, through MP
-     - off, gate, source and bulk at VDDA; the drain junction sees the line
-       minus VDDA
-   * - p2 (line discharged)
-     - high
-     - ground, through MD
-     - discharges the line, which MB and MG have already brought down to VDDA
-
-The junction between the well and its n-ring is never biased, and the deep
-n-well's junction to the substrate sees ``mid``, between ground and VDDA. The
-n-ring is tied to the well rather than to VDDA because ngspice failed at
-ss_cold with the well diode in reverse bias, and the well is driven in phase 1
-because a floating well stopped a whole run (see the failure notes for both).
+The discharge cascode MC cannot be handled that way, because its drain junction
+sees the line while MC is off, 1.88 V at ff_cold with +FS. An isolated p-well
+(the PDK's isolbox) tied to MC's source, the node between MC and MD, with its
+n-ring on VDDA, brought that junction within 1.6 V and int1's worst voltage to
+1.54 V, with a 525 fF boost capacitor to give back the drive that the well's
+capacitance took. The whole modulator at ss_cold then stopped with "timestep
+too small" in the isolbox model's inner diode, so MC is back in the substrate
+and the row stays open until a fix without the isolbox is found.
 
 Results
 -------
 
 Schematic runs of ``signoff sim signoff/firsigma.toml soa --corner ff_cold
---at vin_fs=X`` with the circuit as described above, 24 clocks each and 5.6 to
-6.3 minutes of one thread each.
+--at vin_fs=X`` on 2026-12-20. The first row is the bootstrap as it is in the
+circuit, with MC in the substrate, run for 30 clocks. The other three are the
+isolbox version with the 525 fF boost capacitor, which is not in the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -108,48 +85,30 @@ Schematic runs of ``signoff sim signoff/firsigma.toml soa --corner ff_cold
      - max_device_v (V)
      - Worst device and pair
      - exempt_vgb_v (V)
+     - CPU time (min)
+   * - +1 FS, MC in the substrate
+     - 1.880
+     - MC (p side), VDB
+     - 1.880
+     - 11.8
    * - +1 FS
-     - 1.558
+     - 1.544
      - MT (p side), VGD, at the end of the supply ramp
-     - 1.875
+     - 1.883
+     - 9.0
    * - -1 FS
-     - 1.558
+     - 1.544
      - MT (n side), VGD, at the end of the supply ramp
-     - 1.875
+     - 1.883
+     - 9.3
    * - +1.5 FS
-     - 1.598
-     - input switch of slice 0 (p side), VGB, 1.6 ns after a CLK rise, where
-       phase 1 begins and the line rises
-     - 2.013
+     - 1.557
+     - input switch of slice 0 (p side), VGB, on a rising edge of the line
+     - 2.021
+     - 9.6
 
-The row is met at every input, with only 2 mV to spare at +1.5 FS. That
-figure comes from a moment when the line is already high but the switch's
-channel is not yet inverted from end to end, so VGB still counts. The earlier
-isolbox run gave 1.557 V at the same place, and the same circuit with the
-n-ring on VDDA gave 1.575 V for int1. The bench's +1.5 FS deck, cut to 450 ns
-and run by hand, puts MC at 1.34 V at most (VGD) and MP and MD at 1.40 V at
-most. The threshold measured at ff_cold is 0.511 V. int2 and the clock
-generator go past 1.6 V in the same runs (1.67 V and 1.61 V at +1.5 FS). They
-are not in the row, and the failure notes give the devices.
-
-The whole modulator with this bootstrap converts at ss_cold, which is where
-the isolbox had stopped it:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - error_pct (% FS)
-     - startup_us
-     - power_mw
-     - Wall time, one thread (min)
-   * - ``mod_dc --corner ss_cold --at vin_fs=0``
-     - 0.006
-     - 0.770
-     - 1.329
-     - 24.7
-   * - ``mod_dc --corner ff_cold --at vin_fs=0.5``
-     - 0.108
-     - 0.670
-     - 1.902
-     - 31.4
+The isolbox version met the row at every input, and the circuit as it is
+misses it on MC's drain junction. The threshold measured at ff_cold is
+0.511 V. int2 and the clock generator go past 1.6 V in the same runs (1.65 V
+and 1.61 V at +1.5 FS); they are not in the row, and the failure notes give the
+devices.

@@ -49,11 +49,6 @@ SUPPLY_TRACK = 2.0
 DEVICE_GAP = 2.0
 SOURCE_BUS = (-0.55, -0.26)
 GROUP_GAP = 3.2
-# isolated p-well: margin from a group to the well's inner edge, and the room left outside the
-# buried layer for its 2.2 um spacing to other n-wells
-ISO_INNER = 1.0
-ISO_OUTER = 3.0
-ISO_RING = 1.05
 TAP_LOW, TAP_HIGH = -1.5, -0.8
 
 
@@ -195,28 +190,9 @@ def tap_strip(canvas, straps, x0, x1, net, ntype):
         straps.add(net, x, middle - VIA_PAD / 2, "m2")
 
 
-def isolated_well(canvas, straps, net, x0, y0, x1, y1):
-    """The kit's isolbox around the inner box, with its n-ring contacted and tied to net."""
-    inner_w, inner_h = snap(x1 - x0), snap(y1 - y0)
-    cell = canvas.pcell("isolbox", {"l": f"{inner_w + 2 * ISO_RING:.3f}u", "w": f"{inner_h + 2 * ISO_RING:.3f}u",
-                                    "cont_ring": "O"})
-    canvas.place(cell, x0, y0)
-    # straps from the ring's top corners, clear of the devices' own straps
-    ring_y = round(y1 + ISO_RING / 2, 2)
-    for x in (round(x0 - ISO_RING / 2, 2), round(x1 + ISO_RING / 2, 2)):
-        canvas.square("via1", x, ring_y, VIA)
-        canvas.box("m2", x - VIA_PAD / 2, ring_y - VIA_PAD / 2, x + VIA_PAD / 2, ring_y + VIA_PAD / 2)
-        straps.add(net, x, ring_y - VIA_PAD / 2, "m2")
-
-
-def draw_group(canvas, straps, group, x0, isolated=()):
-    """Devices of one type and bulk side by side over their own tap strip.
-
-    An NMOS group whose bulk is not the substrate stands in an isolated p-well."""
+def draw_group(canvas, straps, group, x0):
+    """Devices of one type and bulk side by side over their own tap strip."""
     _, kind, bulk, units = group
-    inside = kind == "nmos" and bulk in isolated
-    if inside:
-        x0 += ISO_OUTER + ISO_RING + ISO_INNER
     x = x0 + 2.2
     top = 0.0
     for device, fingers in units:
@@ -227,9 +203,6 @@ def draw_group(canvas, straps, group, x0, isolated=()):
     tap_strip(canvas, straps, x0, x1, bulk, kind == "pmos")
     if kind == "pmos":
         canvas.box("nwell", x0 - 0.4, TAP_LOW - 0.4, x1 + 0.4, top + 0.5)
-    if inside:
-        isolated_well(canvas, straps, bulk, x0 - ISO_INNER, TAP_LOW - ISO_INNER, x1 + ISO_INNER, top + ISO_INNER)
-        x1 += ISO_INNER + ISO_RING + ISO_OUTER
     return x1, top
 
 
@@ -304,11 +277,10 @@ def floorplan(devices):
     left = sorted(set(by_name) - used)
     if left:
         raise SystemExit(f"not placed: {', '.join(left)}")
-    wells = {d.nets[0] for d in devices if d.model == "isolbox" and d.nets[0] == d.nets[1]}
     for _, kind, bulk, units in groups:
-        if kind == "nmos" and bulk != "vssa" and bulk not in wells:
-            raise SystemExit(f"an NMOS bulk on {bulk} with no isolbox on it: only vssa taps the substrate")
-    return groups, wells
+        if kind == "nmos" and bulk != "vssa":
+            raise SystemExit(f"an NMOS bulk on {bulk}: only vssa taps the substrate")
+    return groups
 
 
 # MIM array
@@ -560,7 +532,7 @@ def build(out):
             raise SystemExit(f"{element.name} is no device of the kit")
         element.name = element.name[2:]
         devices.append(element)
-    unknown = {d.model for d in devices} - set(MOS) - {"cap_cmim", "isolbox"}
+    unknown = {d.model for d in devices} - set(MOS) - {"cap_cmim"}
     if unknown:
         raise SystemExit(f"no drawing for {', '.join(sorted(unknown))}")
 
@@ -570,10 +542,9 @@ def build(out):
     x = 0.0
     row_top = 0.0
     starts = {}
-    groups, wells = floorplan(devices)
-    for group in groups:
+    for group in floorplan(devices):
         starts.setdefault(group[0], x)
-        x, top = draw_group(canvas, below, group, x, wells)
+        x, top = draw_group(canvas, below, group, x)
         row_top = max(row_top, top)
         x += GROUP_GAP
     row_right = x
