@@ -278,7 +278,7 @@ Settling, offset, switches, device voltages
      - not run
      - not run
      - not run
-     - 1.598
+     - 2.018 (missed)
 
 The sign-off run draws comparator mismatch at tt only. The voltage check runs
 at ff_cold, the highest supply, at -1, +1 and +1.5 FS, and leaves out the gate
@@ -343,8 +343,8 @@ ss_hot and ss_cold give the same figures because the row runs at 125 C.
 First integrator layout
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-int1 is drawn by script from the kit's PCells (``make layout``), 1301 x
-163 um, 0.212 mm2, with the sixteen DAC units and Cint's 32 units in one
+int1 is drawn by script from the kit's PCells (``make layout``), 1266 x
+161 um, 0.204 mm2, with the sixteen DAC units and Cint's 32 units in one
 common-centroid array inside a ring of dummies. ``signoff run
 signoff/int1.toml`` of 2026-12-20 passed DRC, LVS and the planted layout fault,
 and met pm_int1_dm on the extracted netlist at every corner (the figures are
@@ -381,7 +381,7 @@ from the extracted layout).
 
 The whole-modulator figures above still come from int1's schematic. With the
 extracted int1 in its place, the settling testbench at ss_cold gives the
-schematic's DAC step (-293.6 and +302.8 mV) and settles in 18.38 ns against
+schematic's DAC step (-294.7 and +302.9 mV) and settles in 18.32 ns against
 20 ns (``doc/layout.rst``).
 
 .. image:: img/int1_layout.png

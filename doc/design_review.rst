@@ -230,10 +230,10 @@ says otherwise.
        terminal pair, and no check covered device voltages.
      - A voltage check of all 537 MOS of int1 and the quantizer in the
        running loop at ff_cold at -1, +1 and +1.5 FS, with a project row at
-       1.6 V. MC sits in an isolated p-well on its source, with the n-ring
-       on the well, and MP and MD hold the well at VDDA in phase 1 and at
-       ground in phase 2, so it never floats.
-     - ``soa`` (``device_voltage``) and ``test_soa``; the
+       1.6 V. MC's drain junction still sees 1.88 V: an isolated p-well on its
+       source met the row (1.557 V worst) but stopped whole runs at ss_cold
+       in the well's diode model, so it is not in the circuit.
+     - ``soa`` (``device_voltage``, pending) and ``test_soa``; the
        exception and the blocks outside the check are pending rows
        ``int1_soa``, ``int2_soa`` and ``clockgen_soa``.
    * - C9
@@ -275,12 +275,9 @@ says otherwise.
      - The full boost stays, because a line held under 1.6 V leaves too
        little drive. VGB of the input switches, MI and MH1 is left out of the
        check only while VGS and VGD both exceed the threshold measured at the
-       corner, because the inverted channel then shields the oxide. The
-       discharge cascode MC, whose drain junction saw the line, stands in
-       an isolated p-well driven with its source, so nothing else is exempt.
-     - ``soa`` (``device_voltage`` met at ff_cold) and ``test_soa``, which
-       shows that every other excess is flagged; pending row ``int1_soa``
-       states the exception.
+       corner, because the inverted channel then shields the oxide.
+     - ``soa`` and ``test_soa``, which shows that every other excess is
+       flagged; pending row ``int1_soa`` states the exception.
    * - P3
      - serious
      - OTA1's thermal noise is sampled, so integrating the resistor-fed

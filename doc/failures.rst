@@ -341,6 +341,21 @@ changes mod_dc at ss_cold with 0 FS converts to the end (0.006 % FS, schematic,
 24.7 minutes of one thread), and ``switch_ron`` (10.85 time constants) and
 ``int1_settle`` (16.9 ns) at ss_cold read as before.
 
+Whole modulator: the driven well stops the off-grid run at ss_cold
+------------------------------------------------------------------
+The driven-well bootstrap met the device_voltage row (1.558, 1.558 and
+1.598 V at ff_cold with -1, +1 and +1.5 FS) and converted whole at ss_cold
+with 0 FS, at ss_hot with +0.5 FS and at ff_cold with -0.5 and +0.5 FS. The
+layout drew MC in the kit's isolbox, and int1's own configuration passed. In
+the clean-clone CI run of that change, mod_dc at ss_cold with -0.4375 FS then
+stopped at 1.83 us with "timestep too small", and ngspice named the isolbox
+model's outer diode (deep n-well to substrate). That diode sits between
+``mid`` and ground, so it is at zero bias through every phase 2 and any dip of
+``mid`` below ground forward biases it. MC is back in the substrate and the
+row is pending again. A well whose n-ring never comes down to ground (for
+example on a node that stays above VDDA/2) would keep both of the isolbox's
+diodes reverse biased, but it has not been tried.
+
 int2 and clockgen: over 1.6 V in the running loop
 -------------------------------------------------
 The ``soa`` runs at ff_cold print int2 and the clock generator beside the
@@ -595,8 +610,8 @@ int1_settle at ss_cold gave -298.2 and +298.0 mV. Filling the band first
 repacked the lanes above it and slowed the settling to 19.56 ns, and MD1 and
 MD4 at 1 um instead of 0.3 um (tried in a copy of the netlist) moved that by
 only 0.03 ns. The nets above the shields now keep their lanes, and only then do
-the nets that clear the shields move down. With MC's isolbox also drawn, the
-extracted int1 gives -293.6 and +302.8 mV and settles in 18.38 ns at ss_cold,
-against 16.9 ns on the schematic. The delay nodes still carry about four times
+the nets that clear the shields move down, and the extracted int1 gives -294.7
+and +302.9 mV and settles in 18.32 ns at ss_cold, against 16.9 ns on the
+schematic. The delay nodes still carry about four times
 their gate load, and at ss_cold the boosted lines come down about 2 ns into
 phase 2, after the reference switches have closed.

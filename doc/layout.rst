@@ -37,19 +37,9 @@ the CMFB switches.
 Within a section the devices are grouped by type and bulk. A group stands on
 its own tap strip (p+ for NMOS, n+ in the group's n-well for PMOS), which is
 tied to the bulk net at both ends. Every NMOS bulk is vssa, the only net that
-taps the substrate, except the bootstrap's discharge cascode MC. The PMOS wells
-are vdda, except the input pair (tail), the sink reference's pair copies
-(rtail) and the bootstrap switches MT and MG (the boosted top node of their own
-bootstrap).
-
-MC stands alone in the kit's isolbox, an isolated p-well over the buried
-n-layer with an n-well ring around it. Its p+ tap strip and the ring's contacts
-are both strapped to ``mid``, MC's source, as the schematic asks. The ring is
-kept 3 um clear of its neighbours, for the buried layer's 2.2 um spacing to
-other n-wells. The extraction gives the well and the ring as nets only, so the
-LVS schematic leaves the isolbox device out, as it leaves out the estimated
-wire loads, and a simulation of the extracted int1 has no well diodes on
-``mid``.
+taps the substrate. The PMOS wells are vdda, except the input pair (tail), the
+sink reference's pair copies (rtail) and the bootstrap switches MT and MG (the
+boosted top node of their own bootstrap).
 
 .. list-table:: Use of the layers
    :header-rows: 1
@@ -156,14 +146,12 @@ testbench on the extracted netlist at the four corners. While drawing,
 ``signoff extract signoff/int1.toml int1`` writes ``build/extracted/int1.spice``
 in seconds.
 
-The block is 1301 x 163 um, 0.212 mm2 (int1.area_um2 = 2.12e+05 in the run
-below).
+The block is 1266 x 161 um, 0.204 mm2 (int1.area_um2 in the run below).
 
-The run below is ``signoff run signoff/int1.toml`` of 2026-12-20 on the
-layout as described here (shield band and MC's isolbox included), with the
-loop-gain testbench holding both Cint voltages at their mean (see below). It
-ended SIGNOFF PASS: lock, DRC, LVS, the extraction and the planted fault
-passed, and pm_int1_dm was met at every corner on the extracted netlist.
+The run below is the ``signoff run signoff/int1.toml`` step of the
+clean-clone CI run of 2026-12-20, on the layout as described here (shield band
+included), with the loop-gain testbench holding both Cint voltages at their
+mean (see below).
 
 .. list-table:: int1_ac at tt, schematic and extracted layout
    :header-rows: 1
@@ -256,8 +244,8 @@ in ``build/`` that differs from ``signoff/firsigma.toml`` only by int1's
 build/xstep/firsigma_drawn.toml int1_settle --corner ss_cold``), and on the
 schematic with the same command and ``--schematic``. The first extracted run
 is on the layout before the shield band was used for other nets, and the last
-one (``build/pre/firsigma_drawn.toml`` in the same way) on the layout as it is
-now, with MC's isolbox.
+one (``build/xstep/keep/firsigma_keep.toml`` in the same way) on the layout as
+it is now.
 
 .. list-table:: int1_settle at ss_cold
    :header-rows: 1
@@ -269,14 +257,14 @@ now, with MC's isolbox.
    * - x1 step down / up (mV)
      - -293.8 / 296.6
      - -503.4 / 526.7
-     - -293.6 / 302.8
+     - -294.7 / 302.9
    * - Settling to 0.1 % (ns)
      - 16.92
      - 18.47
-     - 18.38
+     - 18.32
 
 The step now agrees with the schematic's within 2 %, and the settling time
-meets its 20 ns with 1.6 ns to spare. The first layout, with the extracted
+meets its 20 ns with 1.7 ns to spare. The first layout, with the extracted
 capacitors of the bootstraps' delay nodes taken out of a copy of its netlist,
 settled in 18.9 ns, so the rest of the difference from the schematic is the
 wiring on the summing nodes and x1 (see above).

@@ -49,7 +49,7 @@ datasheet (`doc/datasheet.rst`) gives the full tables.
 | int1 settling to 0.1 % of a full DAC step | 20 ns | 16.9 ns at ss_cold (3.1 ns margin), 16.1 ns at ss_hot | schematic, int1_settle, CI run |
 | comparator offset sigma at its input, 30 samples at tt | 5 mV (1.2 mV target) | 1.14 mV (3.86 mV margin, 0.06 mV inside the target) | schematic, comp_offset, CI run |
 | input-referred in-band noise at 125 C, an estimate | 100 uVrms | 54.5 uVrms at ff_cold (45.5 uV margin), 52.6 to 53.2 elsewhere | schematic estimate, noise, CI run |
-| largest MOS terminal voltage in int1 and the quantizer, ff_cold | 1.6 V | 1.598 V at +1.5 FS (2 mV margin), an input switch's gate to bulk while its line rises; -1, +1 FS give 1.558 V | schematic, soa, CI run |
+| largest MOS terminal voltage in int1 and the quantizer, ff_cold | 1.6 V | 2.018 V at ff_cold, MC's drain to bulk in the bootstrap (missed); -1, +1, +1.5 FS give 1.880, 1.880, 2.018 V | schematic, soa, CI run |
 | slowest mid-rail switch, time constants in its time | 7 | 10.85 at ss_cold (3.85 margin) | schematic, switch_ron, CI run |
 | scrambler logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic_tb, CI run |
 | SNDR at -3 dBFS with calibration | 60 dB | not measured | model, not built |
@@ -75,14 +75,13 @@ followed by the pending list:
 
     make test
 
-int1 is drawn by `layout/int1.py` (`make layout`), 0.212 mm2, DRC clean and
-LVS matched; `doc/layout.rst` describes it. The "layout run" above is
-`signoff run signoff/int1.toml` of 2026-12-20 on the current layout, which
-ended SIGNOFF PASS. The whole modulator still simulates int1's schematic. On
-the extracted int1 the settling testbench at ss_cold now gives the
-schematic's DAC step (-293.6 and +302.8 mV against -293.8 and +296.6 mV) and
-settles in 18.38 ns against 16.92 ns on the schematic (see the pending list
-for what else keeps the schematic there).
+int1 is drawn by `layout/int1.py` (`make layout`), 0.204 mm2, DRC clean and
+LVS matched; `doc/layout.rst` describes it. The "layout run" above is the
+`signoff run signoff/int1.toml` step of the CI run below. The whole modulator
+still simulates int1's schematic. On the extracted int1 the settling
+testbench at ss_cold now gives the schematic's DAC step (-294.7 and +302.9 mV
+against -293.8 and +296.6 mV) and settles in 18.32 ns against 16.92 ns on the
+schematic (see the pending list for what else keeps the schematic there).
 
 Three longer runs sit outside CI. `make crossed` runs each block's short
 testbench at the crossed corners of process, supply, temperature and passives
