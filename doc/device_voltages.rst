@@ -68,7 +68,10 @@ n-ring on VDDA, brought that junction within 1.6 V and int1's worst voltage to
 1.54 V, with a 525 fF boost capacitor to give back the drive that the well's
 capacitance took. The whole modulator at ss_cold then stopped with "timestep
 too small" in the isolbox model's inner diode, so MC is back in the substrate
-and the row stays open until a fix without the isolbox is found.
+and the row stays open. A second version, with the well and its n-ring both
+driven with MC's source, met the row and converted at four corner and input
+pairs, but stopped the off-grid run at ss_cold in the isolbox's outer diode
+(see the failure notes).
 
 Results
 -------
