@@ -328,7 +328,7 @@ and by sub-nanoampere paths, and ngspice failed to converge on the isolbox
 diode there. The same netlist with the current OTA1 ran past 1.8 us, so the failure
 depends on the step history and a short run does not show it.
 
-The well is now driven in both phases: a small PMOS, MP, and MD form an
+The well was then driven in both phases: a small PMOS, MP, and MD form an
 inverter on ``late``, so ``mid`` sits at VDDA through phase 1 and at ground
 through phase 2. With the n-ring still on VDDA, ``switch_ron`` at ss_cold then
 failed, because the operating point with phase 2 held (the well at ground,
@@ -336,8 +336,8 @@ failed, because the operating point with phase 2 held (the well at ground,
 The same deck converged with the n-ring tied to the well and with the isolbox
 left out, and the isolbox alone converges at -40 C with 1.08 V across it, so
 the trouble comes with the rest of the circuit around that reverse-biased diode.
-The n-ring is now tied to the well, so that diode is never biased. With both
-changes mod_dc at ss_cold with 0 FS converts to the end (0.006 % FS, schematic,
+The n-ring was then tied to the well, so that diode was never biased. With both
+changes mod_dc at ss_cold with 0 FS converted to the end (0.006 % FS, schematic,
 24.7 minutes of one thread), and ``switch_ron`` (10.85 time constants) and
 ``int1_settle`` (16.9 ns) at ss_cold read as before.
 

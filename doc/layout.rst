@@ -263,7 +263,7 @@ it is now.
      - 18.47
      - 18.32
 
-The step now agrees with the schematic's within 2 %, and the settling time
+The step now agrees with the schematic's within about 2 %, and the settling time
 meets its 20 ns with 1.7 ns to spare. The first layout, with the extracted
 capacitors of the bootstraps' delay nodes taken out of a copy of its netlist,
 settled in 18.9 ns, so the rest of the difference from the schematic is the
