@@ -54,12 +54,9 @@ datasheet (`doc/datasheet.rst`) gives the full tables.
 | scrambler logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic_tb, CI run |
 | SNDR at -3 dBFS with calibration | 60 dB | not measured | model, not built |
 
-The CI run is `bash .ci/run` on a clean clone of the previous change on
-2026-12-20, with an empty HOME, whose circuit is the one here. It took 4886 s
-(81 minutes) of wall time on 8 cores and 30823 s of CPU in its simulations and
-tests. The clean-clone run of this change gave the same whole-modulator
-figures, and its modulator sign-off ended SIGNOFF OPEN, but it had not ended
-when these figures were written. The fourteen whole-modulator runs
+The CI run is `bash .ci/run` on a clean clone of this change on 2026-12-20,
+with an empty HOME. It took 5403 s (90 minutes) of wall time on 8 cores and
+33896 s of CPU in its simulations and tests. The fourteen whole-modulator runs
 of 160 clocks, in two waves, are most of it.
 
 ## Running it
