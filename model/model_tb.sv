@@ -1,0 +1,56 @@
+// Top of the model runs: the loop model, the scrambler and the calibration logic
+`timescale 1ns / 1ps
+
+module model_tb #(
+    parameter int BLOCK_LOG2 = 22
+);
+
+    logic              clk = 1'b0;
+    logic              rst_n = 1'b0;
+    logic [7:0]        therm;
+    logic [7:0]        sel;
+    logic [3:0]        code;
+    logic signed [15:0] dout;
+
+    firsigma_model loop (.clk(clk), .rst_n(rst_n), .sel(sel), .therm(therm));
+
+    dac_cal #(.BLOCK_LOG2(BLOCK_LOG2)) calibration (
+        .clk(clk), .rst_n(rst_n), .therm(therm), .sel(sel), .code(code), .dout(dout));
+
+    always #25 clk = ~clk;
+
+    longint clocks, record_from, clock;
+    int     record;
+    string  record_path;
+
+    initial begin
+        if (!$value$plusargs("clocks=%d", clocks))
+            clocks = 4096;
+        if (!$value$plusargs("record_from=%d", record_from))
+            record_from = 0;
+        record = 0;
+        if ($value$plusargs("record=%s", record_path)) begin
+            record = $fopen(record_path, "w");
+            if (record == 0) begin
+                $display("error: cannot open %s", record_path);
+                $finish;
+            end
+        end
+
+        // reset over three clocks, released after a falling edge
+        repeat (3) @(negedge clk);
+        #5 rst_n = 1'b1;
+
+        for (clock = 0; clock < clocks; clock++) begin
+            @(posedge clk);
+            #1;
+            if (record != 0 && clock >= record_from)
+                $fwrite(record, "%0d %0d %0d\n", clock, code, dout);
+        end
+        if (record != 0)
+            $fclose(record);
+        $display("clocks_run = %0d", clocks);
+        $finish;
+    end
+
+endmodule
