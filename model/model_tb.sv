@@ -11,17 +11,22 @@ module model_tb #(
     logic [7:0]        sel;
     logic [3:0]        code;
     logic signed [15:0] dout;
+    logic [2:0]        est_index = 3'd0;
+    logic signed [15:0] est_value;
+    logic              est_update;
+    logic              est_skip;
 
     firsigma_model loop (.clk(clk), .rst_n(rst_n), .sel(sel), .therm(therm));
 
     dac_cal #(.BLOCK_LOG2(BLOCK_LOG2)) calibration (
-        .clk(clk), .rst_n(rst_n), .therm(therm), .sel(sel), .code(code), .dout(dout));
+        .clk(clk), .rst_n(rst_n), .therm(therm), .sel(sel), .code(code), .dout(dout),
+        .est_index(est_index), .est_value(est_value), .est_update(est_update), .est_skip(est_skip));
 
     always #25 clk = ~clk;
 
     longint clocks, record_from, clock;
-    int     record;
-    string  record_path;
+    int     record, estimates;
+    string  record_path, estimates_path;
 
     initial begin
         if (!$value$plusargs("clocks=%d", clocks))
@@ -37,6 +42,15 @@ module model_tb #(
             end
         end
 
+        estimates = 0;
+        if ($value$plusargs("estimates=%s", estimates_path)) begin
+            estimates = $fopen(estimates_path, "w");
+            if (estimates == 0) begin
+                $display("error: cannot open %s", estimates_path);
+                $finish;
+            end
+        end
+
         // reset over three clocks, released after a falling edge
         repeat (3) @(negedge clk);
         #5 rst_n = 1'b1;
@@ -46,9 +60,19 @@ module model_tb #(
             #1;
             if (record != 0 && clock >= record_from)
                 $fwrite(record, "%0d %0d %0d\n", clock, code, dout);
+            if (estimates != 0 && (est_update || est_skip)) begin
+                $fwrite(estimates, "%0d %0d %0d", clock, est_update, est_skip);
+                for (int i = 0; i < 8; i++) begin
+                    est_index = 3'(i);
+                    #1 $fwrite(estimates, " %0d", est_value);
+                end
+                $fwrite(estimates, "\n");
+            end
         end
         if (record != 0)
             $fclose(record);
+        if (estimates != 0)
+            $fclose(estimates);
         $display("clocks_run = %0d", clocks);
         $finish;
     end
