@@ -5,7 +5,7 @@ VIN_FS ?= 0.5
 CORNER ?= tt
 ROOT := $(CURDIR)
 
-.PHONY: all setup cosim logic dc noise-check test clean crossed mismatch layout
+.PHONY: all setup cosim logic dc noise-check test clean crossed mismatch layout model-plots
 
 all: cosim
 
@@ -81,6 +81,12 @@ crossed:
 mismatch: setup
 	signoff sim benches/mismatch.toml mod_dc --out build/mismatch -j 6 > build/mismatch.log 2>&1; status=$$?; \
 	tail -n 20 build/mismatch.log; exit $$status
+
+# spectra, element estimates and estimator convergence of the model at tt, into doc/img
+model-plots: setup
+	signoff sim signoff/firsigma.toml model_sndr --corner tt --out build/model_plots
+	$(PYTHON) python/firsigma/plots.py model build/model_plots/spec/model_sndr/tt doc/img
+	$(PYTHON) python/firsigma/plots.py convergence build/model_convergence doc/img
 
 clean:
 	rm -rf build

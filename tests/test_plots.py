@@ -58,3 +58,39 @@ def test_a_run_without_netlists_cannot_be_labelled(tmp_path):
     noise_files(run)
     with pytest.raises(plots.PlotError):
         plots.noise(run, tmp_path)
+
+
+def model_run(tmp_path, points=2 ** 12):
+    (tmp_path / "netlists").mkdir(parents=True)
+    (tmp_path / "netlists" / "int1.schematic.spice").write_text("* int1\n")
+    run = tmp_path / "spec" / "model_sndr" / "tt"
+    (run / "model").mkdir(parents=True)
+    n = np.arange(points)
+    rng = np.random.default_rng(int.from_bytes(b"model plot", "little"))
+    ideal = 2.83 * np.sin(2 * np.pi * 31 * n / points)
+    raw = np.clip(np.round(ideal + 0.3 * rng.standard_normal(points)), -4, 4)
+    dout = np.round(4096 * (ideal + 1e-3 * rng.standard_normal(points)))
+    np.savetxt(run / "model" / "main.rec", np.column_stack([n, raw + 4, dout]), fmt="%d")
+    errors = np.linspace(-0.007, 0.007, 8)
+    np.savetxt(run / "elements.txt", np.column_stack([errors, errors + 1e-4, np.zeros(8)]))
+    return run
+
+
+def test_model_plots_draw_both_spectra_and_the_estimates(tmp_path):
+    run = model_run(tmp_path)
+    plots.model(run, tmp_path)
+    assert (tmp_path / "model_spectra.png").stat().st_size > 1000
+    assert (tmp_path / "model_estimates.png").stat().st_size > 1000
+
+
+def test_model_plots_need_a_whole_record_and_eight_elements(tmp_path):
+    run = model_run(tmp_path)
+    np.savetxt(run / "elements.txt", np.zeros((7, 3)))
+    with pytest.raises(plots.PlotError):
+        plots.model(run, tmp_path)
+    run = model_run(tmp_path / "short", points=256)
+    with pytest.raises(plots.PlotError):
+        plots.model(run, tmp_path)
+    (run / "model" / "main.rec").unlink()
+    with pytest.raises(plots.PlotError):
+        plots.model(run, tmp_path)

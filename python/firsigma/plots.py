@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Datasheet plots from the run folders that signoff leaves.
 
-Usage: plots.py mod_dc|loop|noise RUN_DIR OUT_DIR
+Usage: plots.py mod_dc|loop|noise|model|convergence RUN_DIR OUT_DIR
 RUN_DIR is one bench's folder at one corner, such as
-build/signoff/firsigma.sim.int1_ac/spec/int1_ac/tt_temp_27.
+build/signoff/firsigma.sim.int1_ac/spec/int1_ac/tt_temp_27. For convergence it is
+a scratch folder where the model is built and run.
 """
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -14,7 +16,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from firsigma.bench import ROOT, figures  # noqa: E402
+from firsigma import budget, spectrum  # noqa: E402
+from firsigma import model as model_runs  # noqa: E402
+from firsigma.bench import ROOT, BenchError, figures  # noqa: E402
 from firsigma.loopgain import split_loops  # noqa: E402
 from firsigma.noisesum import SIGNAL_BAND  # noqa: E402
 
@@ -129,7 +133,97 @@ def noise(run: Path, out: Path) -> None:
            out / "noise.png")
 
 
-PLOTS = {"mod_dc": mod_dc, "loop": loop, "noise": noise}
+FULL_SCALE_POWER = 8.0      # a full-scale sine, codes squared
+DOUT_SCALE = 4096
+
+
+def model(run: Path, out: Path) -> None:
+    """Spectra of model_sndr's record before and after correction, and the element estimates."""
+    record = load(run / "model" / "main.rec", 3)
+    elements = load(run / "elements.txt", 3)
+    if len(elements) != 8:
+        raise PlotError(f"{run / 'elements.txt'} holds {len(elements)} elements")
+    try:
+        raw, corrected = record[:, 1] - 4, record[:, 2] / DOUT_SCALE
+        before, after = spectrum.sndr(raw), spectrum.sndr(corrected)
+    except spectrum.SpectrumError as error:
+        raise PlotError(f"{run / 'model' / 'main.rec'}: {error}") from error
+
+    fig, axis = plt.subplots(figsize=(6, 3.6))
+    for values, result, label, colour in ((raw, before, "raw codes", "C1"), (corrected, after, "DOUT, corrected", "C0")):
+        freq, level = spectrum.spectrum_db(values, FULL_SCALE_POWER)
+        axis.semilogx(freq[1:], level[1:], lw=0.5, color=colour,
+                      label=f"{label}, SNDR {result['sndr_db']:.1f} dB")
+    axis.axvline(SIGNAL_BAND, color="grey", lw=0.5)
+    axis.set_xlim(freq[1], freq[-1])
+    axis.set_ylim(-160, 5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("dBFS per bin")
+    axis.legend(fontsize=7, loc="upper left")
+    finish(fig, f"Model output, {len(record)} points, Hann window", run, out / "model_spectra.png")
+
+    fig, axis = plt.subplots(figsize=(6, 3.0))
+    index = np.arange(8)
+    injected = 100 * (elements[:, 0] - elements[:, 0].mean())
+    estimate = 100 * (elements[:, 1] - elements[:, 1].mean())
+    axis.bar(index - 0.2, injected, 0.4, label="injected")
+    axis.bar(index + 0.2, estimate, 0.4, label="estimate after one block")
+    axis.axhline(0, color="grey", lw=0.5)
+    axis.set_xlabel("element")
+    axis.set_ylabel("error (% of an element)")
+    axis.legend(fontsize=7)
+    finish(fig, "Unit-element errors and their estimates", run, out / "model_estimates.png")
+
+
+def convergence(work: Path, out: Path, block_logs=(14, 16, 18, 20), blocks=4) -> None:
+    """Estimate error against block length, model runs with ideal blocks and model_sndr's element errors.
+
+    Each block estimates afresh, so the error falls as one over the root of
+    its length. The budget's estimate of that error is drawn beside it.
+    """
+    spec = importlib.util.spec_from_file_location("model_sndr", ROOT / "benches" / "model_sndr.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    errors = bench.element_errors()
+    injected = errors / 100 - np.mean(errors / 100)
+
+    rms = []
+    try:
+        for block_log in block_logs:
+            folder = work / f"block_{block_log}"
+            command = model_runs.build(folder, "verilator", block_log2=block_log)
+            path = folder / "estimates.txt"
+            path.unlink(missing_ok=True)
+            parameters = {"amplitude_fs": bench.AMPLITUDE_FS, "frequency": bench.FREQUENCY, "estimates": path,
+                          **bench.indexed("element_error_pct", errors)}
+            model_runs.simulate(command, folder, parameters, blocks * 2 ** block_log + bench.RECORD_MARGIN,
+                                blocks * 2 ** block_log, "convergence")
+            rows = bench.read_estimates(path)
+            updates = rows[rows[:, 1] == 1][:, 3:] * bench.ESTIMATE_LSB
+            if len(updates) < blocks:
+                raise PlotError(f"{path} holds {len(updates)} updates where {blocks} blocks ran")
+            residual = updates - updates.mean(axis=1, keepdims=True) - injected
+            rms.append(np.sqrt(np.mean(residual ** 2)))
+    except BenchError as error:
+        raise PlotError(str(error)) from error
+
+    length = 2.0 ** np.array(block_logs)
+    fig, axis = plt.subplots(figsize=(6, 3.4))
+    axis.loglog(length, 100 * np.array(rms), "o-", label=f"model, RMS over {blocks} blocks and 8 elements")
+    axis.loglog(length, [100 * budget.estimate_error_rms(bench.AMPLITUDE_FS, k) for k in length], "--",
+                label="budget estimate")
+    axis.axhline(bench.ELEMENT_ERROR_RMS_PCT, color="grey", lw=0.5)
+    axis.set_xlabel("block length (clocks)")
+    axis.set_ylabel("estimate error, RMS (% of an element)")
+    axis.legend(fontsize=7)
+    fig.suptitle("Calibration convergence at -3 dBFS, real-number model with ideal blocks", fontsize=9)
+    fig.text(0.01, 0.005, f"runs in {where(work)}, drawn by python/firsigma/plots.py", fontsize=6)
+    fig.tight_layout(rect=(0, 0.025, 1, 1))
+    fig.savefig(out / "model_convergence.png", dpi=90)
+    plt.close(fig)
+
+
+PLOTS = {"mod_dc": mod_dc, "loop": loop, "noise": noise, "model": model, "convergence": convergence}
 
 if __name__ == "__main__":
     if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
