@@ -33,13 +33,8 @@ def held_deck(title, common, vdd, held, control):
             + "let out_cm = (v(fbp) + v(fbn)) / 2\nprint out_cm\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
-def main() -> None:
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    work = run_dir("noise")
-
-    held = settle(work, common_deck("int1", "p2", vdd), vdd, "p2")
-
+def noise_parts(work, vdd, temp_c, held):
+    """Variance of each kind of noise at the input, the sampling caps and their equivalent resistor."""
     caps = unit_caps(work, vdd, held)
 
     # summing nodes in phase 2
@@ -92,6 +87,16 @@ def main() -> None:
              "sampled": sampled_variance(freq, ota_thermal),
              "flicker": inband_variance(feed_freq, flicker),
              "current": inband_variance(feed_freq, current)}
+    return parts, caps, resistor
+
+
+def main() -> None:
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    work = run_dir("noise")
+
+    held = settle(work, common_deck("int1", "p2", vdd), vdd, "p2")
+    parts, caps, resistor = noise_parts(work, vdd, temp_c, held)
     rms = total_noise(parts)
     print(f"sampling_caps_pf = {caps * 1e12:.4f}")
     print(f"equivalent_resistor_kohm = {resistor / 1e3:.2f}")

@@ -7,10 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from firsigma.bench import ROOT, BenchError, figures, require, run, signoff_inputs
-from firsigma.heldphase import PERIOD, PHASES, clocks, common_deck, settle, unit_caps
+from firsigma.heldphase import PERIOD, PHASES, clocks, common_deck, settle
 from firsigma.loopgain import margins
-from firsigma.noisesum import (F_LOW, combined, equivalent_resistor, inband_variance, ktc_variance,
-                               read_raw, sampled_variance, total_noise)
+from firsigma.noisesum import total_noise
 from firsigma.settle import SettleError, phase_window, settling_time
 
 # p2 of the held-phase clocks, the time int2 has to settle
@@ -153,41 +152,8 @@ def int1_settling(work, vdd):
 
 def noise_terms(work, vdd, temp_c, held):
     noise = bench_module("noise")
-    caps = unit_caps(work, vdd, held)
-    common = common_deck("int1", "p2", vdd)
-
-    control = ["alter @vrefp_source[acmag] = 1",
-               f"noise v(sump, sumn) vrefp_source dec 20 {F_LOW} {noise.SWEEP_TOP} 1",
-               "setplot noise1", "write summing.raw all"]
-    deck = work / "noise_summing.sp"
-    deck.write_text(noise.held_deck("int1 summing-node noise, clocks held in phase 2", common, vdd, held, control))
-    run(["ngspice", "-b", deck.name], work, "noise_summing.log")
-    names, columns = read_raw((work / "summing.raw").read_text(errors="replace"))
-    ota_thermal = combined(names, columns, ("thermal",), noise.OTA)
-    freq = columns[names.index("frequency")]
-
-    resistor = equivalent_resistor(caps)
-    feed = (f"vfeed_p feed_p 0 dc 0 ac 0.5\nvfeed_n feed_n 0 dc 0 ac 0.5 180\n"
-            f"rfeed_p feed_p feed_block_p {resistor:.6g} noisy=0\nrfeed_n feed_n feed_block_n {resistor:.6g} noisy=0\n"
-            "cblock_p feed_block_p sump 1\ncblock_n feed_block_n sumn 1\n")
-    control = [f"ac dec 20 {F_LOW} {noise.FEED_TOP}", "let gain = abs(v(fbp, fbn))", "wrdata feed_gain.dat gain",
-               f"noise v(fbp, fbn) vfeed_p dec 20 {F_LOW} {noise.FEED_TOP} 1",
-               "setplot noise1", "write feed.raw all"]
-    deck = work / "noise_feed.sp"
-    deck.write_text(noise.held_deck("int1 in-band noise through the equivalent resistors", common + feed, vdd, held,
-                                    control))
-    run(["ngspice", "-b", deck.name], work, "noise_feed.log")
-    gain = np.loadtxt(work / "feed_gain.dat", ndmin=2)
-    feed_names, feed_columns = read_raw((work / "feed.raw").read_text(errors="replace"))
-    feed_freq = feed_columns[feed_names.index("frequency")]
-    if gain.shape != (len(feed_freq), 2) or not np.allclose(feed_freq, gain[:, 0], rtol=1e-6):
-        raise BenchError("the gain and noise sweeps of the feed deck differ")
-    flicker = combined(feed_names, feed_columns, ("flicker",)) / gain[:, 1]
-    current = combined(feed_names, feed_columns, ("current",)) / gain[:, 1]
-
-    rest = inband_variance(feed_freq, flicker) + inband_variance(feed_freq, current)
-    rms = total_noise({"ktc": ktc_variance(caps, temp_c + 273.15),
-                       "ota": sampled_variance(freq, ota_thermal), "rest": rest})
+    parts, _, _ = noise.noise_parts(work, vdd, temp_c, held)
+    rms = total_noise({"ktc": parts["ktc"], "ota": parts["sampled"], "rest": parts["flicker"] + parts["current"]})
     return {name: rms[name] * 1e6 for name in ("ktc", "ota", "rest")}
 
 
