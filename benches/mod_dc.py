@@ -8,13 +8,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from firsigma import decode  # noqa: E402
+from firsigma import decode, model  # noqa: E402
 from firsigma.bench import ROOT, BenchError, main_guard, run, run_dir  # noqa: E402
+from firsigma.modelparams import model_parameters  # noqa: E402
 
 CLOCK_PERIOD = 50e-9
 CLOCKS = 160
 RAMP = 200e-9
 RESET_RELEASE = 300e-9
+RESET_CLOCKS = 6            # CLK rises before RST_N is released
 SAMPLE_DELAY = 20e-9        # after each CLK rise: latch holds the last decision, p1 settled
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "scrambler_cosim.so"
 
@@ -145,6 +147,15 @@ def main() -> None:
         (wave["v(ibias)"], wave["i(vibias_meter)"]),
     ])
 
+    # the model at this corner's block parameters, from the same clock after reset
+    parameters = model_parameters(work / "model_blocks", noise=False)
+    parameters["vin_fs"] = vin_fs
+    model_work = work / "model"
+    command = model.build(model_work, "icarus")
+    model_first = max(first - RESET_CLOCKS, decode.SETTLE_CLOCKS)
+    table = model.simulate(command, model_work, parameters, model_first + decode.WINDOW)
+    model_mean = decode.sinc2_mean(table[model_first:, 1] - 4)
+
     np.savetxt(work / "codes.txt", np.column_stack([sample_times, codes, cm1, cm2]),
                header="time code cm1 cm2", fmt="%.6e")
     print(f"codes_in_window = {len(window)}")
@@ -153,6 +164,8 @@ def main() -> None:
     print(f"error_pct = {abs(decode.error_pct(mean_code, vin_fs)):.4f}")
     print(f"startup_us = {startup * 1e6:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"model_mean_code = {model_mean:.5f}")
+    print(f"model_diff_pct = {abs(decode.error_pct(mean_code, 0) - decode.error_pct(model_mean, 0)):.4f}")
 
 
 if __name__ == "__main__":

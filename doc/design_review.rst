@@ -7,8 +7,7 @@ concrete cases by hand arithmetic and by behavioural runs of the loop
 equations; nothing was simulated at transistor level in the review. Every
 finding below was checked against the plan and the PDK files, and the plan
 carries its fix. The last column names the testbench or run that now covers
-the finding, or the part that will carry it where that part is not built yet
-(those parts stand in ``signoff/pending``).
+the finding.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +29,9 @@ the finding, or the part that will carry it where that part is not built yet
        adder optimum, design target of 0.1 LSB (about 1.2 mV) at the
        comparator input, a -75 dBc budget line, and fixed-seed offsets in
        the model.
-     - ``comp_offset`` with the project row ``comp_offset_target``; the
-       model's offsets come with ``model_sndr`` (not built yet).
+     - ``comp_offset`` with the project row ``comp_offset_target``;
+       ``model_sndr``, whose comparators take fixed-seed offsets at 1.2 mV
+       sigma through the adder gains simulated at the same corner.
    * - R2
      - serious
      - Searching the offset on the adder's u input reports 7 to 11 times the
@@ -59,8 +59,10 @@ the finding, or the part that will carry it where that part is not built yet
      - Cross-correlation compensation with eight XOR-class sums and an
        8-point Walsh-Hadamard solve once per block, 12 fresh LFSR bits a
        clock.
-     - Scrambler with 12 fresh bits a clock in ``logic_tb``; the
-       compensation comes with the calibration logic (not built yet).
+     - Scrambler with 12 fresh bits a clock in ``logic_tb``. The
+       calibration logic accumulates the same sums in the Walsh domain,
+       where the cross-correlation is diagonal, and solves them exactly
+       (``model_sndr`` prints the residual estimate error).
    * - R5
      - serious
      - AC and noise decks with clocks held have no DC path around Cint or
@@ -77,7 +79,8 @@ the finding, or the part that will carry it where that part is not built yet
        division is 0 by 0.
      - Skip the update when r(0) is below K/64, keep the last estimates and
        clamp them to 4 %.
-     - Calibration logic and its ``logic_tb`` case (not built yet).
+     - ``logic_tb``, whose block parked at +FS is skipped and keeps its
+       estimates.
    * - R7
      - moderate
      - ETF was written without its minus sign, so an estimator built on it
@@ -85,7 +88,8 @@ the finding, or the part that will carry it where that part is not built yet
        DAC error.
      - v = u + NTF q - ETF sum e_i n_i and DOUT = v + ETF sum e^_i n_i,
        stated once.
-     - Signed known-answer case of the calibration bench (not built yet).
+     - Signed known-answer case of ``logic_tb``, and the planted fault
+       that reverses the sign in the solve.
    * - R8
      - moderate
      - The noise budget took OTA1 as its input pair alone, and a .noise run
