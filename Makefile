@@ -5,7 +5,7 @@ VIN_FS ?= 0.5
 CORNER ?= tt
 ROOT := $(CURDIR)
 
-.PHONY: all setup cosim logic dc noise-check test clean crossed mismatch layout model-plots
+.PHONY: all setup cosim logic dc noise-check test clean crossed mismatch layout model-plots model-long
 
 all: cosim
 
@@ -87,6 +87,13 @@ model-plots: setup
 	signoff sim signoff/firsigma.toml model_sndr --corner tt --out build/model_plots
 	$(PYTHON) python/firsigma/plots.py model build/model_plots/spec/model_sndr/tt doc/img
 	$(PYTHON) python/firsigma/plots.py convergence build/model_convergence doc/img
+
+# long runs of the model at one corner, outside CI; results in doc/long_runs.rst, plots in doc/img
+model-long: setup
+	mkdir -p build
+	signoff sim benches/model_long.toml model_long --corner $(CORNER) --out build/model_long_$(CORNER) \
+	  > build/model_long_$(CORNER).log 2>&1; status=$$?; tail -n 4 build/model_long_$(CORNER).log; exit $$status
+	$(PYTHON) python/firsigma/plots.py long build/model_long_$(CORNER)/spec/model_long/$(CORNER) doc/img
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """SNDR of the real-number model with the calibration logic, at this corner's block parameters."""
-import hashlib
 import sys
 from pathlib import Path
 
@@ -8,7 +7,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from firsigma import budget, model, spectrum  # noqa: E402
-from firsigma.bench import BenchError, main_guard, run_dir  # noqa: E402
+from firsigma.bench import main_guard, run_dir  # noqa: E402
+from firsigma.model import (ELEMENT_ERROR_RMS_PCT, ESTIMATE_LSB, OFFSET_SIGMA_MV,  # noqa: E402,F401
+                            comparator_offsets, element_errors, estimate_residual, indexed,
+                            last_estimate, named_seed, read_estimates)
 from firsigma.modelparams import child_cpu_seconds as cpu_seconds, model_parameters  # noqa: E402
 
 BLOCK_LOG2 = 22
@@ -17,72 +19,13 @@ BUDGET_RECORD_LOG2 = 18
 AMPLITUDE_FS = 10 ** (-3 / 20)
 SIGNAL_BIN = spectrum.coherent_bin(150e3, 2 ** RECORD_LOG2)
 FREQUENCY = SIGNAL_BIN / 2 ** RECORD_LOG2
-ELEMENT_ERROR_RMS_PCT = 0.5
-OFFSET_SIGMA_MV = 1.2
 # the first estimates are committed a few hundred clocks after the block's last clock
 RECORD_MARGIN = 1024
 BUDGET_SETTLE = 1024
-ESTIMATE_LSB = 2.0 ** -16
 DOUT_SCALE = 4096
 LOW_BAND_DIVISOR = 3
 # variance of a sum of Hann-windowed bins against independent bins, N sum w^4 / (sum w^2)^2
 HANN_VARIANCE_FACTOR = 35 / 18
-
-
-def named_seed(name: str) -> int:
-    return int.from_bytes(hashlib.sha256(name.encode()).digest()[:4], "little") & 0x7FFFFFFF
-
-
-def element_errors() -> np.ndarray:
-    """Eight unit-element errors, mean removed and scaled to exactly 0.5 % RMS, in percent."""
-    draw = np.random.default_rng(named_seed("firsigma unit-element errors")).standard_normal(8)
-    draw -= draw.mean()
-    return draw * ELEMENT_ERROR_RMS_PCT / np.sqrt(np.mean(draw ** 2))
-
-
-def comparator_offsets() -> np.ndarray:
-    """Eight comparator offsets at the comparator input, scaled to the design sigma, in mV.
-
-    Their mean stays, since a common offset is a real input offset of the quantizer.
-    """
-    draw = np.random.default_rng(named_seed("firsigma comparator offsets")).standard_normal(8)
-    return draw * OFFSET_SIGMA_MV / np.sqrt(np.mean(draw ** 2))
-
-
-def indexed(prefix: str, values) -> dict:
-    return {f"{prefix}{k}": round(float(value), 6) for k, value in enumerate(values)}
-
-
-def read_estimates(path: Path) -> np.ndarray:
-    """Rows of the estimates file: clock, update, skip and the eight estimates in 2^-16 of an element."""
-    if not path.is_file():
-        raise BenchError(f"{path.name} was not written")
-    table = np.loadtxt(path, ndmin=2)
-    if table.size == 0 or table.shape[1] != 11:
-        raise BenchError(f"{path.name} holds {table.shape} where rows of 11 numbers were expected")
-    return table
-
-
-def last_estimate(rows: np.ndarray, before: int) -> tuple:
-    """Clock and estimates (units of one element) of the last update committed before a clock."""
-    updates = rows[(rows[:, 1] == 1) & (rows[:, 0] < before)]
-    if len(updates) == 0:
-        raise BenchError(f"no estimate was committed before clock {before}")
-    return int(updates[-1, 0]), updates[-1, 3:] * ESTIMATE_LSB
-
-
-def estimate_residual(estimate, injected) -> np.ndarray:
-    """Error left after correction, injected minus estimated, each with its mean removed.
-
-    A common error of all elements is a gain error, which the calibration does not estimate.
-    """
-    estimate = np.asarray(estimate, dtype=float)
-    injected = np.asarray(injected, dtype=float)
-    if estimate.shape != (8,) or injected.shape != (8,):
-        raise BenchError("eight estimates and eight injected errors are needed")
-    if not np.all(np.isfinite(estimate)):
-        raise BenchError("an estimate is not a number")
-    return (injected - injected.mean()) - (estimate - estimate.mean())
 
 
 def main() -> None:

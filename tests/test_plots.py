@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from firsigma import plots
+from firsigma import plots, spectrum
 
 
 def run_folder(tmp_path, kind="schematic", corner="tt_temp_125"):
@@ -94,3 +94,53 @@ def test_model_plots_need_a_whole_record_and_eight_elements(tmp_path):
     (run / "model" / "main.rec").unlink()
     with pytest.raises(plots.PlotError):
         plots.model(run, tmp_path)
+
+
+def long_run(tmp_path, points=2 ** 14):
+    (tmp_path / "netlists").mkdir(parents=True)
+    (tmp_path / "netlists" / "int1.schematic.spice").write_text("* int1\n")
+    run = tmp_path / "spec" / "model_long" / "tt"
+    (run / "model" / "block_22").mkdir(parents=True)
+    levels = np.array([-80, -70, -60, -50, -40, -20, -3, 0], dtype=float)
+    np.savetxt(run / "amplitude.txt", np.column_stack([levels, levels + 66, levels + 62]))
+
+    n = np.arange(points)
+    rng = np.random.default_rng(int.from_bytes(b"long plot", "little"))
+    signal_bin = spectrum.coherent_bin(100e3, points)
+    ideal = 2.83 * np.sin(2 * np.pi * signal_bin * n / points)
+    raw = np.clip(np.round(ideal + 0.3 * rng.standard_normal(points)), -4, 4)
+    dout = np.round(4096 * (ideal + 1e-3 * rng.standard_normal(points)))
+    np.savetxt(run / "model" / "block_22" / "long.rec", np.column_stack([n, raw + 4, dout]), fmt="%d")
+
+    inputs = np.linspace(-1, 1, 41)
+    noise = np.where(np.abs(inputs) > 0.97, -55.0, -62.0)
+    skipped = (np.abs(inputs) > 0.97).astype(float)
+    dc = np.column_stack([inputs, inputs, noise, 1 - skipped, skipped, np.where(skipped == 1, np.nan, 0.1),
+                          np.zeros(41), 1 - skipped])
+    np.savetxt(run / "dc.txt", dc)
+    logs = np.arange(14, 25, 2, dtype=float)
+    error = 0.05 * 2 ** ((22 - logs) / 2)
+    np.savetxt(run / "blocks.txt", np.column_stack([logs, np.full(6, 2.0), error, error, error, 63 - error]))
+    return run
+
+
+def test_long_runs_draw_four_plots(tmp_path):
+    run = long_run(tmp_path)
+    plots.long_runs(run, tmp_path)
+    for name in ("amplitude", "spectrum", "dc", "blocks"):
+        assert (tmp_path / f"model_long_{name}.png").stat().st_size > 1000
+
+
+def test_long_runs_need_every_table(tmp_path):
+    run = long_run(tmp_path)
+    (run / "blocks.txt").unlink()
+    with pytest.raises(plots.PlotError):
+        plots.long_runs(run, tmp_path)
+    run = long_run(tmp_path / "garbled")
+    np.savetxt(run / "dc.txt", np.zeros((41, 6)))
+    with pytest.raises(plots.PlotError):
+        plots.dc_linearity(run, tmp_path)
+    amplitude = np.loadtxt(run / "amplitude.txt")
+    np.savetxt(run / "amplitude.txt", amplitude[amplitude[:, 0] > -60])
+    with pytest.raises(plots.PlotError):
+        plots.amplitude(run, tmp_path)

@@ -1,4 +1,5 @@
 """Builds and runs the real-number model with the calibration logic."""
+import hashlib
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,9 @@ from firsigma.bench import ROOT, BenchError, run
 SOURCES = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "firsigma_model.sv",
            ROOT / "rtl" / "dac_cal.sv", ROOT / "rtl" / "scrambler.sv"]
 TOP = "model_tb"
+ELEMENT_ERROR_RMS_PCT = 0.5
+OFFSET_SIGMA_MV = 1.2
+ESTIMATE_LSB = 2.0 ** -16
 
 
 def build(work: Path, simulator: str = "icarus", block_log2: int = 22) -> list:
@@ -45,3 +49,61 @@ def simulate(command: list, work: Path, parameters: dict, clocks: int, record_fr
     if table.shape != (clocks - record_from, 3):
         raise BenchError(f"{record.name} has {table.shape[0]} rows where {clocks - record_from} were recorded")
     return table
+
+
+# element errors, offsets and estimates
+
+def named_seed(name: str) -> int:
+    return int.from_bytes(hashlib.sha256(name.encode()).digest()[:4], "little") & 0x7FFFFFFF
+
+
+def element_errors() -> np.ndarray:
+    """Eight unit-element errors, mean removed and scaled to exactly 0.5 % RMS, in percent."""
+    draw = np.random.default_rng(named_seed("firsigma unit-element errors")).standard_normal(8)
+    draw -= draw.mean()
+    return draw * ELEMENT_ERROR_RMS_PCT / np.sqrt(np.mean(draw ** 2))
+
+
+def comparator_offsets() -> np.ndarray:
+    """Eight comparator offsets at the comparator input, scaled to the design sigma, in mV.
+
+    Their mean stays, since a common offset is a real input offset of the quantizer.
+    """
+    draw = np.random.default_rng(named_seed("firsigma comparator offsets")).standard_normal(8)
+    return draw * OFFSET_SIGMA_MV / np.sqrt(np.mean(draw ** 2))
+
+
+def indexed(prefix: str, values) -> dict:
+    return {f"{prefix}{k}": round(float(value), 6) for k, value in enumerate(values)}
+
+
+def read_estimates(path: Path) -> np.ndarray:
+    """Rows of the estimates file: clock, update, skip and the eight estimates in 2^-16 of an element."""
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    table = np.loadtxt(path, ndmin=2)
+    if table.size == 0 or table.shape[1] != 11:
+        raise BenchError(f"{path.name} holds {table.shape} where rows of 11 numbers were expected")
+    return table
+
+
+def last_estimate(rows: np.ndarray, before: int) -> tuple:
+    """Clock and estimates (units of one element) of the last update committed before a clock."""
+    updates = rows[(rows[:, 1] == 1) & (rows[:, 0] < before)]
+    if len(updates) == 0:
+        raise BenchError(f"no estimate was committed before clock {before}")
+    return int(updates[-1, 0]), updates[-1, 3:] * ESTIMATE_LSB
+
+
+def estimate_residual(estimate, injected) -> np.ndarray:
+    """Error left after correction, injected minus estimated, each with its mean removed.
+
+    A common error of all elements is a gain error, which the calibration does not estimate.
+    """
+    estimate = np.asarray(estimate, dtype=float)
+    injected = np.asarray(injected, dtype=float)
+    if estimate.shape != (8,) or injected.shape != (8,):
+        raise BenchError("eight estimates and eight injected errors are needed")
+    if not np.all(np.isfinite(estimate)):
+        raise BenchError("an estimate is not a number")
+    return (injected - injected.mean()) - (estimate - estimate.mean())

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots from the run folders that signoff leaves.
 
-Usage: plots.py mod_dc|loop|noise|model|convergence RUN_DIR OUT_DIR
+Usage: plots.py mod_dc|loop|noise|model|convergence|long RUN_DIR OUT_DIR
 RUN_DIR is one bench's folder at one corner, such as
 build/signoff/firsigma.sim.int1_ac/spec/int1_ac/tt_temp_27. For convergence it is
 a scratch folder where the model is built and run.
@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from firsigma import budget, spectrum  # noqa: E402
+from firsigma import budget, linearity, spectrum, tones  # noqa: E402
 from firsigma import model as model_runs  # noqa: E402
 from firsigma.bench import ROOT, BenchError, figures  # noqa: E402
 from firsigma.loopgain import split_loops  # noqa: E402
@@ -223,7 +223,127 @@ def convergence(work: Path, out: Path, block_logs=(14, 16, 18, 20), blocks=4) ->
     plt.close(fig)
 
 
-PLOTS = {"mod_dc": mod_dc, "loop": loop, "noise": noise, "model": model, "convergence": convergence}
+# long model runs (benches/model_long.py)
+
+def finish_model(fig, title, run, path):
+    fig.suptitle(f"{title}\nreal-number model, block parameters from the {netlist_kind(run)} at "
+                 f"{corner_name(run.name)}", fontsize=9)
+    fig.text(0.01, 0.005, f"run {where(run)}, drawn by python/firsigma/plots.py", fontsize=6)
+    fig.tight_layout(rect=(0, 0.025, 1, 1))
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def amplitude(run: Path, out: Path) -> None:
+    """SNDR against input level, corrected and raw, with the lines that give the dynamic range."""
+    table = load(run / "amplitude.txt", 3)
+    fig, axis = plt.subplots(figsize=(6, 3.8))
+    for column, label, colour in ((1, "DOUT, corrected", "C0"), (2, "raw codes", "C1")):
+        try:
+            value, _ = tones.dynamic_range(table[:, 0], table[:, column])
+        except spectrum.SpectrumError as error:
+            raise PlotError(f"{run / 'amplitude.txt'}: {error}") from error
+        peak = int(np.argmax(table[:, column]))
+        axis.plot(table[:, 0], table[:, column], "o-", ms=3, color=colour,
+                  label=f"{label}, peak {table[peak, column]:.1f} dB at {table[peak, 0]:.0f} dBFS, "
+                        f"DR {value:.1f} dB")
+        line = np.array([-value, 0])
+        axis.plot(line, line + value, ":", lw=0.8, color=colour)
+    axis.axhline(0, color="grey", lw=0.5)
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR (dB)")
+    axis.legend(fontsize=7, loc="upper left")
+    finish_model(fig, "SNDR against input level after 2^22 clocks of correction", run,
+                 out / "model_long_amplitude.png")
+
+
+def long_spectrum(run: Path, out: Path) -> None:
+    """Spectra of the long record before and after correction, harmonics 2 to 6 marked."""
+    path = run / "model" / "block_22" / "long.rec"
+    record = load(path, 3)
+    raw, corrected = record[:, 1] - 4, record[:, 2] / DOUT_SCALE
+    try:
+        signal_bin = spectrum.sndr(corrected)["signal_bin"]
+        results = [(values, tones.level_sndr(values, signal_bin)["sndr_db"], tones.distortion(values, signal_bin))
+                   for values in (raw, corrected)]
+    except spectrum.SpectrumError as error:
+        raise PlotError(f"{path}: {error}") from error
+
+    fig, axis = plt.subplots(figsize=(6, 3.8))
+    for (values, sndr, found), label, colour in zip(results, ("raw codes", "DOUT, corrected"), ("C1", "C0")):
+        freq, level = spectrum.spectrum_db(values, FULL_SCALE_POWER)
+        axis.semilogx(freq[1:], level[1:], lw=0.4, color=colour,
+                      label=f"{label}, SNDR {sndr:.1f} dB, THD {found['thd_db']:.1f} dB, "
+                            f"SFDR {found['sfdr_db']:.1f} dB")
+    for k, centre in enumerate(results[1][2]["harmonic_bins"], start=2):
+        axis.annotate(str(k), (freq[centre], level[centre]), xytext=(0, 6), textcoords="offset points",
+                      fontsize=6, ha="center")
+    axis.axvline(SIGNAL_BAND, color="grey", lw=0.5)
+    axis.set_xlim(freq[1], freq[-1])
+    axis.set_ylim(-170, 5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("dBFS per bin")
+    axis.legend(fontsize=6, loc="upper left")
+    finish_model(fig, f"Long record at -3 dBFS, {len(record)} points, Hann window", run,
+                 out / "model_long_spectrum.png")
+
+
+def dc_linearity(run: Path, out: Path) -> None:
+    """Deviation of the DC means from their line, in-band noise and the first block's estimate error."""
+    table = load(run / "dc.txt", 8)
+    inputs = table[:, 0]
+    fitted = table[:, 7] == 1
+    skipped = table[:, 4] == 1
+    fig, (deviation, noise, estimate) = plt.subplots(3, 1, figsize=(6, 5.6), sharex=True)
+    deviation.plot(inputs[fitted], table[fitted, 6], "o-", ms=3, label="inside the fit")
+    deviation.plot(inputs[~fitted], table[~fitted, 6], "x", color="C3", label="overloaded, left out")
+    deviation.axhline(0, color="grey", lw=0.5)
+    deviation.set_ylabel("from the line (% FS)")
+    deviation.legend(fontsize=7)
+    try:
+        _, _, reference = linearity.overload_limits(inputs, table[:, 2])
+    except linearity.LinearityError as error:
+        raise PlotError(f"{run / 'dc.txt'}: {error}") from error
+    noise.plot(inputs, table[:, 2], "o-", ms=3)
+    noise.axhline(reference + linearity.OVERLOAD_RISE_DB, color="C3", lw=0.7, ls="--", label="overload above")
+    noise.set_ylabel("in-band noise (dBFS)")
+    noise.legend(fontsize=7)
+    # a skipped block keeps the reset estimates of zero, so its error is the whole element error
+    estimate.plot(inputs[~skipped], table[~skipped, 5], "o-", ms=3, label="updated after one block")
+    estimate.plot(inputs[skipped], np.full(np.count_nonzero(skipped), model_runs.ELEMENT_ERROR_RMS_PCT), "s", color="C3",
+                  label="block skipped, estimates kept at reset")
+    estimate.axhline(model_runs.ELEMENT_ERROR_RMS_PCT, color="grey", lw=0.5)
+    estimate.set_ylabel("estimate error (% RMS)")
+    estimate.set_xlabel("DC input (FS)")
+    estimate.legend(fontsize=7)
+    finish_model(fig, "DC transfer, sinc2 means of raw codes", run, out / "model_long_dc.png")
+
+
+def block_length(run: Path, out: Path) -> None:
+    """Estimate error and SNDR against block length, beside the budget's estimate."""
+    table = load(run / "blocks.txt", 6)
+    length = 2.0 ** table[:, 0]
+    fig, (error, sndr) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+    error.loglog(length, table[:, 3], "o-", ms=3, label="model, RMS over the blocks of each run")
+    error.loglog(length, table[:, 2], "x", color="C0", label="model, first block")
+    error.loglog(length, table[:, 4], "--", color="C2", label="budget estimate")
+    error.axhline(model_runs.ELEMENT_ERROR_RMS_PCT, color="grey", lw=0.5)
+    error.set_ylabel("estimate error (% RMS)")
+    error.legend(fontsize=7)
+    sndr.semilogx(length, table[:, 5], "o-", ms=3)
+    sndr.axhline(60, color="grey", lw=0.5)
+    sndr.set_ylabel("SNDR at -3 dBFS (dB)")
+    sndr.set_xlabel("block length (clocks)")
+    finish_model(fig, "Calibration against block length, one-block estimates", run, out / "model_long_blocks.png")
+
+
+def long_runs(run: Path, out: Path) -> None:
+    for plot in (amplitude, long_spectrum, dc_linearity, block_length):
+        plot(run, out)
+
+
+PLOTS = {"mod_dc": mod_dc, "loop": loop, "noise": noise, "model": model, "convergence": convergence,
+         "long": long_runs}
 
 if __name__ == "__main__":
     if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
