@@ -5,7 +5,7 @@ VIN_FS ?= 0.5
 CORNER ?= tt
 ROOT := $(CURDIR)
 
-.PHONY: all setup cosim logic dc noise-check test clean crossed mismatch layout model-plots model-long
+.PHONY: all setup cosim logic dc noise-check test clean crossed mismatch layout model-plots model-long flow
 
 all: cosim
 
@@ -87,6 +87,10 @@ model-plots: setup
 	signoff sim signoff/firsigma.toml model_sndr --corner tt --out build/model_plots
 	$(PYTHON) python/firsigma/plots.py model build/model_plots/spec/model_sndr/tt doc/img
 	$(PYTHON) python/firsigma/plots.py convergence build/model_convergence doc/img
+
+# dac_cal through the OpenROAD flow at its slow and fast corners, into build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # long runs of the model at one corner, outside CI; results in doc/long_runs.rst, plots in doc/img
 model-long: setup

@@ -615,3 +615,18 @@ and +302.9 mV and settles in 18.32 ns at ss_cold, against 16.9 ns on the
 schematic. The delay nodes still carry about four times
 their gate load, and at ss_cold the boosted lines come down about 2 ns into
 phase 2, after the reference switches have closed.
+
+Calibration: biased estimates from a block parked near full scale
+-----------------------------------------------------------------
+With a DC input between 0.8 and 0.95 FS (either sign) for a whole block, the
+energy check passes, since the loop still moves between two or three codes,
+but the estimates keep 60 to 100 % of the element errors (0.30 to 0.49 % RMS
+left of 0.5 %, model at tt and ss_cold, ``make model-long``). A block four
+times longer leaves the same error at 0.9 FS, so it is a bias, not noise. The
+estimates keep their signs but come back at 30 to 60 % of their size. The
+cause is not traced. One candidate is that with only two codes in use the
+quantization error is no longer independent of the selections, so part of
+each element's error is cancelled in the code before the correlator sees it.
+This is not fixed. A DC input held there for a block replaces good estimates with
+poor ones, and the corrected SNDR after such a block has not been run. The
+item stands in the pending list as ``calibration_near_full_scale``.
