@@ -6,6 +6,7 @@ real-number model, so that each term can be set beside the model run with that
 impairment alone.
 """
 import numpy as np
+from scipy.integrate import quad
 
 from firsigma.scrambler import ELEMENTS, butterfly
 
@@ -19,7 +20,6 @@ QUANTIZATION_VARIANCE = 1.0 / 12.0
 # shaped quantization noise at the quantizer input, (NTF - 1) q = (-2 z^-1 + z^-2) q
 INPUT_NOISE_VARIANCE = 5.0 / 12.0
 BLOCK = 2 ** 22
-GRID = 4001
 
 
 class BudgetError(ValueError):
@@ -84,9 +84,8 @@ def ntf(z, coefficients):
 
 def inband_gain(transfer, osr=OSR):
     """Share of a white variance that lands in band through a transfer function of z."""
-    omega = np.linspace(0, np.pi / osr, GRID)
-    power = np.abs(transfer(np.exp(1j * omega))) ** 2
-    return float(np.trapezoid(power, omega) / np.pi)
+    integral, _ = quad(lambda omega: float(np.abs(transfer(np.exp(1j * omega))) ** 2), 0, np.pi / osr, limit=200)
+    return float(integral / np.pi)
 
 
 def quantization_power(coefficients=None, variance=QUANTIZATION_VARIANCE):

@@ -6,10 +6,13 @@ samples at 20 MS/s with an oversampling ratio of 16, so its band is 625 kHz,
 and converts a differential input of ±0.6 V full scale from a bench
 reference. It runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 125 C.
 Its feedback DAC has eight cap_cmim unit elements driven through a scrambler,
-and the plan is to estimate and remove each element's error in the background
-by correlation, so that plain MIM unit capacitors still give a clean in-band
-floor. The scrambler is built and runs in the loop; the correction logic is
-not built yet.
+and a calibration block estimates each element's error in the background by
+correlation and removes it from the output, so that plain MIM unit capacitors
+still give a clean in-band floor. The scrambler runs in the transistor loop
+through d_cosim. The calibration (`rtl/dac_cal.sv`) is proven on a
+real-number model of the loop (`model/`) whose parameters come from transistor
+runs of the blocks at the same corner, and goes through the kit's OpenROAD
+flow.
 
 ```
  VINP/VINN --> bootstrapped switches --> int1 (8+8 unit caps, OTA1) --> int2 (OTA2) --+
@@ -19,6 +22,8 @@ not built yet.
                                             |                      + StrongARM + SR latch, rppd ladder
                                             |                                  | T[7:0]
                               DAC drivers <-+- SEL[7:0] <- scrambler (SystemVerilog, d_cosim) <-+
+                                                                |
+                              dac_cal: Walsh-domain correlators, block solve, correction -> CODE, DOUT
 ```
 
 The loop is x1(n+1) = x1(n) + 0.5 (u(n) - d(n)), x2(n+1) = x2(n) + 2 x1(n)
@@ -61,8 +66,9 @@ of 160 clocks, in two waves, are most of it.
 
 ## Running it
 
-The PDK must be at `$PDK_ROOT/ihp-sg13g2`, and ngspice 45, Icarus Verilog,
-Verilator and `signoff` must be on the path. On a fresh machine, one command
+The PDK must be at `$PDK_ROOT/ihp-sg13g2`, OpenROAD-flow-scripts at
+`$FLOW_HOME`, and ngspice 45, Icarus Verilog, Verilator, Yosys, OpenROAD and
+`signoff` must be on the path. On a fresh machine, one command
 converts a DC input of half full scale at the typical corner on transistors
 and prints the decoded error, start-up time and power:
 
@@ -83,13 +89,16 @@ testbench at ss_cold now gives the schematic's DAC step (-294.7 and +302.9 mV
 against -293.8 and +296.6 mV) and settles in 18.32 ns against 16.92 ns on the
 schematic (see the pending list for what else keeps the schematic there).
 
-Three longer runs sit outside CI. `make crossed` runs each block's short
-testbench at the crossed corners of process, supply, temperature and passives
-(results in `doc/crossed_corners.rst`), and `make noise-check` runs int1 with
-seeded noise sources against the noise estimate's referral (about 35 CPU
-minutes, two ngspice runs at a time; results in `doc/noise.rst`), and
-`make mismatch` runs the whole modulator with mismatch at tt for three seeds
-at +0.5 and -0.4375 FS (six whole runs; results in the datasheet).
+Longer runs sit outside CI:
+
+| target | what it runs | results |
+|---|---|---|
+| `make crossed` | each block's short testbench at the crossed corners of process, supply, temperature and passives | `doc/crossed_corners.rst` |
+| `make noise-check` | int1 with seeded noise sources against the noise estimate's referral (about 35 CPU minutes, two ngspice runs at a time) | `doc/noise.rst` |
+| `make mismatch` | the whole modulator with mismatch at tt for three seeds at +0.5 and -0.4375 FS (six whole runs) | the datasheet |
+| `make model-long` | the model with the calibration at one corner's block parameters: SNDR against input level, a 2^18-point spectrum, the DC transfer from -1 to +1 FS and convergence against block length (about 11 CPU minutes) | `doc/long_runs.rst` |
+| `make model-plots` | model_sndr at tt and the datasheet's spectra, estimates and convergence plots | `doc/img` |
+| `make flow` | dac_cal through the OpenROAD flow alone (about 13 minutes on 2 cores) | `build/flow` |
 
 `signoff` is the project's sign-off tool. It is installed on the machine, is
 not part of this repository, and judges every limit of the specification
@@ -103,11 +112,13 @@ signed off. A run that ends SIGNOFF OPEN has every failure on the pending list
 |---|---|
 | `analog/` | one SPICE file per block (int1, int2, quantizer, clockgen, bias) and `modulator.sp`, which wires them with the scrambler |
 | `layout/` | the script that draws int1 from the kit's PCells (`make layout`, into `build/layout/`), and the plot of a GDS |
-| `rtl/` | the scrambler and its single-vector wrapper for d_cosim |
+| `rtl/` | the scrambler and its single-vector wrapper for d_cosim, and the calibration `dac_cal` |
+| `model/` | the real-number model of the loop and its top with the calibration logic, for Verilator and Icarus |
+| `flow/` | the OpenROAD flow configuration and constraints of `dac_cal`, run by `benches/flow.py` |
 | `benches/` | ngspice testbenches as Python command benches, and the logic testbench |
-| `python/firsigma/` | measurement code: decoding, loop gain, noise, settling, offsets |
+| `python/firsigma/` | measurement code (decoding, loop gain, noise, settling, offsets, spectra, linearity, flow reports), the model's block parameters and runner, the error budget and the plots |
 | `signoff/` | the two configurations, the locked limits copied in, and the pending list |
 | `tests/` | pytest cases of the measurement code, and planted faults in `faults/` |
-| `doc/` | datasheet, design review tables, design-failure notes, the int1 layout, and notes on noise, device voltages and the crossed corners |
+| `doc/` | datasheet, design review tables, design-failure notes, the int1 layout, the long model runs, and notes on noise, device voltages and the crossed corners |
 
 Python packages are in `requirements.txt` and are installed by `make setup`.
