@@ -59,8 +59,9 @@ def load(path: Path, columns: int) -> np.ndarray:
     return table
 
 
-def finish(fig, title, run, path):
-    fig.suptitle(f"{title}\n{netlist_kind(run)}, {run.parent.name} at {corner_name(run.name)}", fontsize=9)
+def finish(fig, title, run, path, source=None):
+    source = source or f"{netlist_kind(run)}, {run.parent.name} at {corner_name(run.name)}"
+    fig.suptitle(f"{title}\n{source}", fontsize=9)
     fig.text(0.01, 0.005, f"run {where(run)}, drawn by python/firsigma/plots.py", fontsize=6)
     fig.tight_layout(rect=(0, 0.025, 1, 1))
     fig.savefig(path, dpi=90)
@@ -226,12 +227,8 @@ def convergence(work: Path, out: Path, block_logs=(14, 16, 18, 20), blocks=4) ->
 # long model runs (benches/model_long.py)
 
 def finish_model(fig, title, run, path):
-    fig.suptitle(f"{title}\nreal-number model, block parameters from the {netlist_kind(run)} at "
-                 f"{corner_name(run.name)}", fontsize=9)
-    fig.text(0.01, 0.005, f"run {where(run)}, drawn by python/firsigma/plots.py", fontsize=6)
-    fig.tight_layout(rect=(0, 0.025, 1, 1))
-    fig.savefig(path, dpi=90)
-    plt.close(fig)
+    finish(fig, title, run, path, f"real-number model, block parameters from the {netlist_kind(run)} at "
+                                  f"{corner_name(run.name)}")
 
 
 def amplitude(run: Path, out: Path) -> None:

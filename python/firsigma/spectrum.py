@@ -46,6 +46,17 @@ def power_spectrum(record):
     return power
 
 
+def band_noise(power, top, signal_slice):
+    """In-band power outside the DC and signal bins, with the signal's bins filled in at the mean density."""
+    noise_mask = np.zeros(len(power), dtype=bool)
+    noise_mask[DC_BINS:top + 1] = True
+    noise_mask[signal_slice] = False
+    noise_power = float(np.sum(power[noise_mask])) * (top + 1 - DC_BINS) / np.count_nonzero(noise_mask)
+    if not noise_power > 0:
+        raise SpectrumError("the record has no noise in band, so its SNDR is unbounded")
+    return noise_power
+
+
 def sndr(record, signal_bin=None, sample_rate=SAMPLE_RATE, band=SIGNAL_BAND):
     """SNDR in dB over the band, the signal bin and the powers of signal and noise (units of record squared).
 
@@ -64,12 +75,7 @@ def sndr(record, signal_bin=None, sample_rate=SAMPLE_RATE, band=SIGNAL_BAND):
         raise SpectrumError(f"signal bin {signal_bin} is not inside the band (bins {DC_BINS} to {top})")
     signal_slice = slice(signal_bin - SIGNAL_HALF_WIDTH, signal_bin + SIGNAL_HALF_WIDTH + 1)
     signal_power = float(np.sum(power[signal_slice]))
-    noise_mask = np.zeros(len(power), dtype=bool)
-    noise_mask[DC_BINS:top + 1] = True
-    noise_mask[signal_slice] = False
-    noise_power = float(np.sum(power[noise_mask])) * (top + 1 - DC_BINS) / np.count_nonzero(noise_mask)
-    if not noise_power > 0:
-        raise SpectrumError("the record has no noise in band, so its SNDR is unbounded")
+    noise_power = band_noise(power, top, signal_slice)
     if not signal_power > noise_power:
         raise SpectrumError("no signal stands above the in-band noise")
     return {"sndr_db": 10 * np.log10(signal_power / noise_power), "signal_bin": int(signal_bin),

@@ -2,7 +2,7 @@
 import numpy as np
 
 from firsigma.spectrum import (DC_BINS, SAMPLE_RATE, SIGNAL_BAND, SIGNAL_HALF_WIDTH, SpectrumError, band_bins,
-                               power_spectrum)
+                               band_noise, power_spectrum)
 
 # bins beyond a tone's own, either side, whose mean gives the noise under it
 LOCAL_BINS = 32
@@ -50,12 +50,7 @@ def level_sndr(record, signal_bin, sample_rate=SAMPLE_RATE, band=SIGNAL_BAND):
     signal_power = float(np.sum(power[own])) - width * local_density(power, signal_bin, top)
     if not signal_power > 0:
         raise SpectrumError(f"no tone stands above the noise at bin {signal_bin}")
-    noise_mask = np.zeros(len(power), dtype=bool)
-    noise_mask[DC_BINS:top + 1] = True
-    noise_mask[own] = False
-    noise_power = float(np.sum(power[noise_mask])) * (top + 1 - DC_BINS) / np.count_nonzero(noise_mask)
-    if not noise_power > 0:
-        raise SpectrumError("the record has no noise in band, so its SNDR is unbounded")
+    noise_power = band_noise(power, top, own)
     return {"sndr_db": float(10 * np.log10(signal_power / noise_power)), "signal_power": signal_power,
             "noise_power": noise_power}
 
