@@ -2,13 +2,12 @@
 """dac_cal through the stock OpenROAD flow on ihp-sg13g2, timed at its slow and fast corners."""
 import os
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from firsigma.bench import ROOT, BenchError, main_guard, run_dir  # noqa: E402
+from firsigma.bench import ROOT, BenchError, main_guard, run, run_dir  # noqa: E402
 from firsigma import flowreport  # noqa: E402
 
 PLATFORM = "ihp-sg13g2"
@@ -33,20 +32,10 @@ def flow_environment() -> dict:
     return environment
 
 
-def run(command, work: Path, environment: dict, log_name: str) -> str:
-    """Run a tool in the run folder, keep its log, and fail on a non-zero exit."""
-    log_path = work / log_name
-    with open(log_path, "w") as log:
-        result = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"{command[0]} exited {result.returncode}; see {log_path}")
-    return log_path.read_text(errors="replace")
-
-
 def make(work: Path, environment: dict, targets, log_name: str) -> str:
     command = ["make", "-f", str(Path(environment["FLOW_HOME"]) / "Makefile"),
                f"DESIGN_CONFIG={CONFIG}", f"NUM_CORES={CORES}"] + list(targets)
-    return run(command, work, environment, log_name)
+    return run(command, work, log_name, environment=environment)
 
 
 def fresh(path: Path, since: float) -> str:
@@ -84,7 +73,7 @@ def time_corner(work: Path, environment: dict, corner: str, liberty: Path, resul
         if not Path(corner_environment[name]).is_file():
             raise BenchError(f"the flow wrote no {corner_environment[name]}")
     run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(TIMING_SCRIPT)],
-        work, corner_environment, f"timing_{corner}.log")
+        work, f"timing_{corner}.log", environment=corner_environment)
     return reports
 
 

@@ -29,12 +29,12 @@ def signoff_inputs() -> dict:
             "vdd": float(os.environ.get("SIGNOFF_VDD", "1.2"))}
 
 
-def run(command, cwd, log_name, timeout_s=None):
+def run(command, cwd, log_name, timeout_s=None, environment=None):
     """Run a tool, keep its log, and fail on a non-zero exit."""
     log_path = Path(cwd) / log_name
     with open(log_path, "w") as log:
         result = subprocess.run(command, cwd=cwd, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=timeout_s)
+                                timeout=timeout_s, env=environment)
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"{command[0]} exited {result.returncode}; see {log_path}")
