@@ -82,11 +82,10 @@ mismatch: setup
 	signoff sim benches/mismatch.toml mod_dc --out build/mismatch -j 6 > build/mismatch.log 2>&1; status=$$?; \
 	tail -n 20 build/mismatch.log; exit $$status
 
-# spectra, element estimates and estimator convergence of the model at tt, into doc/img
+# spectra and element estimates of the model at tt, into doc/img
 model-plots: setup
 	signoff sim signoff/firsigma.toml model_sndr --corner tt --out build/model_plots
 	$(PYTHON) python/firsigma/plots.py model build/model_plots/spec/model_sndr/tt doc/img
-	$(PYTHON) python/firsigma/plots.py convergence build/model_convergence doc/img
 
 # dac_cal through the OpenROAD flow at its slow and fast corners, into build/flow
 flow:

@@ -16,6 +16,7 @@ ESTIMATE_LSB = 2.0 ** -16
 
 def build(work: Path, simulator: str = "icarus", block_log2: int = 22) -> list:
     """Compile model_tb into work; returns the command that runs it."""
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     sources = [str(path) for path in SOURCES]
     if simulator == "icarus":
@@ -39,6 +40,7 @@ def plusargs(parameters: dict) -> list:
 def simulate(command: list, work: Path, parameters: dict, clocks: int, record_from: int = 0,
              name: str = "model") -> np.ndarray:
     """Run the model; returns one row a recorded clock: clock, code, dout."""
+    work = Path(work).resolve()
     record = work / f"{name}.rec"
     record.unlink(missing_ok=True)
     log = run(command + plusargs(parameters) + [f"+clocks={clocks}", f"+record_from={record_from}",

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """Datasheet plots from the run folders that signoff leaves.
 
-Usage: plots.py mod_dc|loop|noise|model|convergence|long RUN_DIR OUT_DIR
+Usage: plots.py mod_dc|loop|noise|model|long RUN_DIR OUT_DIR
 RUN_DIR is one bench's folder at one corner, such as
-build/signoff/firsigma.sim.int1_ac/spec/int1_ac/tt_temp_27. For convergence it is
-a scratch folder where the model is built and run.
+build/signoff/firsigma.sim.int1_ac/spec/int1_ac/tt_temp_27.
 """
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -16,9 +14,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from firsigma import budget, linearity, spectrum, tones  # noqa: E402
+from firsigma import linearity, spectrum, tones  # noqa: E402
 from firsigma import model as model_runs  # noqa: E402
-from firsigma.bench import ROOT, BenchError, figures  # noqa: E402
+from firsigma.bench import ROOT, figures  # noqa: E402
 from firsigma.loopgain import split_loops  # noqa: E402
 from firsigma.noisesum import SIGNAL_BAND  # noqa: E402
 
@@ -161,7 +159,7 @@ def model(run: Path, out: Path) -> None:
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS per bin")
     axis.legend(fontsize=7, loc="upper left")
-    finish(fig, f"Model output, {len(record)} points, Hann window", run, out / "model_spectra.png")
+    finish_model(fig, f"Model output, {len(record)} points, Hann window", run, out / "model_spectra.png")
 
     fig, axis = plt.subplots(figsize=(6, 3.0))
     index = np.arange(8)
@@ -173,55 +171,7 @@ def model(run: Path, out: Path) -> None:
     axis.set_xlabel("element")
     axis.set_ylabel("error (% of an element)")
     axis.legend(fontsize=7)
-    finish(fig, "Unit-element errors and their estimates", run, out / "model_estimates.png")
-
-
-def convergence(work: Path, out: Path, block_logs=(14, 16, 18, 20), blocks=4) -> None:
-    """Estimate error against block length, model runs with ideal blocks and model_sndr's element errors.
-
-    Each block estimates afresh, so the error falls as one over the root of
-    its length. The budget's estimate of that error is drawn beside it.
-    """
-    spec = importlib.util.spec_from_file_location("model_sndr", ROOT / "benches" / "model_sndr.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    errors = bench.element_errors()
-    injected = errors / 100 - np.mean(errors / 100)
-
-    rms = []
-    try:
-        for block_log in block_logs:
-            folder = work / f"block_{block_log}"
-            command = model_runs.build(folder, "verilator", block_log2=block_log)
-            path = folder / "estimates.txt"
-            path.unlink(missing_ok=True)
-            parameters = {"amplitude_fs": bench.AMPLITUDE_FS, "frequency": bench.FREQUENCY, "estimates": path,
-                          **bench.indexed("element_error_pct", errors)}
-            model_runs.simulate(command, folder, parameters, blocks * 2 ** block_log + bench.RECORD_MARGIN,
-                                blocks * 2 ** block_log, "convergence")
-            rows = bench.read_estimates(path)
-            updates = rows[rows[:, 1] == 1][:, 3:] * bench.ESTIMATE_LSB
-            if len(updates) < blocks:
-                raise PlotError(f"{path} holds {len(updates)} updates where {blocks} blocks ran")
-            residual = updates - updates.mean(axis=1, keepdims=True) - injected
-            rms.append(np.sqrt(np.mean(residual ** 2)))
-    except BenchError as error:
-        raise PlotError(str(error)) from error
-
-    length = 2.0 ** np.array(block_logs)
-    fig, axis = plt.subplots(figsize=(6, 3.4))
-    axis.loglog(length, 100 * np.array(rms), "o-", label=f"model, RMS over {blocks} blocks and 8 elements")
-    axis.loglog(length, [100 * budget.estimate_error_rms(bench.AMPLITUDE_FS, k) for k in length], "--",
-                label="budget estimate")
-    axis.axhline(bench.ELEMENT_ERROR_RMS_PCT, color="grey", lw=0.5)
-    axis.set_xlabel("block length (clocks)")
-    axis.set_ylabel("estimate error, RMS (% of an element)")
-    axis.legend(fontsize=7)
-    fig.suptitle("Calibration convergence at -3 dBFS, real-number model with ideal blocks", fontsize=9)
-    fig.text(0.01, 0.005, f"runs in {where(work)}, drawn by python/firsigma/plots.py", fontsize=6)
-    fig.tight_layout(rect=(0, 0.025, 1, 1))
-    fig.savefig(out / "model_convergence.png", dpi=90)
-    plt.close(fig)
+    finish_model(fig, "Unit-element errors and their estimates", run, out / "model_estimates.png")
 
 
 # long model runs (benches/model_long.py)
@@ -339,8 +289,7 @@ def long_runs(run: Path, out: Path) -> None:
         plot(run, out)
 
 
-PLOTS = {"mod_dc": mod_dc, "loop": loop, "noise": noise, "model": model, "convergence": convergence,
-         "long": long_runs}
+PLOTS = {"mod_dc": mod_dc, "loop": loop, "noise": noise, "model": model, "long": long_runs}
 
 if __name__ == "__main__":
     if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
