@@ -5,10 +5,11 @@ firsigma is a second-order, nine-level switched-capacitor delta-sigma
 modulator on IHP SG13G2 sg13_lv devices. It samples at 20 MS/s with an
 oversampling ratio of 16 (625 kHz band) and converts ±0.6 V differential full
 scale. The feedback DAC has eight 125 fF cap_cmim elements per side, selected
-through a butterfly scrambler. This datasheet describes the schematic as it is
-now. Every figure names the run that made it and comes from the schematic with
-estimated wire loads; no layout has been drawn and the real-number model is
-not built yet.
+through a butterfly scrambler, and a calibration block (``rtl/dac_cal.sv``)
+estimates each element's error in the background and removes it from the
+output. Every figure names the run that made it and says whether it comes from
+the schematic with estimated wire loads, from int1's extracted layout, or from
+the real-number model with the block parameters of a corner's schematic.
 
 Operation
 ---------
@@ -27,6 +28,14 @@ int1 integrates the difference.
     y(n)    = u(n) + 4 x1(n) + x2(n),   v(n) = Q9(y(n))
 
 Codes run from -4 to +4 in steps of 0.15 V differential.
+
+The DAC's element errors reach the code through ETF = 2 z^-1 - z^-2 with a
+minus sign, v = u + NTF q - ETF sum e_i n_i, where n_i = b_i - c/8 is element
+i's select bit less its share of the code. The calibration correlates the
+high-passed code with each element's high-passed ETF(n_i) over a block of 2^22
+clocks, removes the cross-correlation that the butterfly leaves between
+elements, and adds ETF sum e^_i n_i back to the code, so DOUT = v + ETF sum
+e^_i n_i. Calibration_ below gives the details.
 
 Pins
 ----
@@ -57,14 +66,48 @@ Pins
      - 1.08 to 1.32 V analog supply
    * - VDDD, VSSD
      - supply
-     - logic supply
+     - 1.08 to 1.32 V logic supply
    * - RST_N
      - in
-     - scrambler reset, active low (it also reaches both integrators, where
+     - logic reset, active low (it also reaches both integrators, where
        nothing acts on it yet)
-   * - T[7:0]
+   * - CODE[3:0]
      - out
-     - comparator thermometer code (the raw code is its count minus 4)
+     - raw code 0 to 8, registered on the logic clock
+   * - DOUT[15:0]
+     - out
+     - corrected output, two's complement, 4096 counts a code step
+       (v = +4 reads 16384)
+
+The logic block ``dac_cal`` holds the scrambler and the calibration. Besides
+the loop's own signals (the thermometer code in, the element selects out) it
+has a read port for the estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk, rst_n
+     - in
+     - logic clock, one rising edge a conversion; asynchronous reset
+   * - therm[7:0]
+     - in
+     - comparator thermometer code of the conversion
+   * - sel[7:0]
+     - out
+     - element selects, the scrambled thermometer code (combinational)
+   * - code[3:0], dout[15:0]
+     - out
+     - CODE and DOUT
+   * - est_index[2:0], est_value[15:0]
+     - in, out
+     - estimate of element est_index in 2^-16 of an element, signed
+   * - est_update, est_skip
+     - out
+     - one-clock pulses: new estimates committed, or a block skipped and the
+       last estimates kept
 
 Blocks
 ------
@@ -95,6 +138,10 @@ Blocks
    * - scrambler
      - 31-bit LFSR advanced 12 steps a clock driving a three-stage butterfly,
        run in the loop through d_cosim
+   * - dac_cal
+     - the scrambler, the Walsh-domain correlators, the block solver and the
+       correction (``rtl/dac_cal.sv``), placed and routed by the kit's
+       OpenROAD flow
 
 Results
 -------
@@ -180,6 +227,182 @@ The second sample at +0.5 FS reads highest, and its codes reach 0 and 4
 around the level more often than the other samples' do. Its cause was not
 traced further. Start-up took 0.67 to 0.72 us and power 1.60 to 1.64 mW over the six
 runs.
+
+SNDR with calibration (model_sndr)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The SNDR rows run on the real-number model of the loop
+(``model/firsigma_model.sv``), joined to the calibration logic and compiled by
+Verilator. At each corner the bench first simulates the blocks on transistors
+and gives the model their figures: OTA1 and OTA2 gain in place (clocks held in
+phase 2), int1's settling residue at the end of phase 2 (a nine-clock
+transient of int1 with its phase-2 load), int2's residue from its loop's unity
+frequency, the gains of one adder slice from u, x1, x2 and the ladder tap to
+the comparator input, and the noise estimate's three terms at the corner's own
+temperature. The eight element errors are drawn once from a fixed seed, with
+their mean removed and scaled to exactly 0.5 % RMS, and each comparator gets a
+fixed-seed offset at the 1.2 mV design sigma. A -3 dBFS sine at 149.8 kHz runs
+for one calibration block of 2^22 clocks, and a 2^16-point record of DOUT
+follows. The same record's raw codes give the SNDR before correction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - SNDR at -3 dBFS after 2^22 clocks of correction (dB)
+     - 60, stretch 62
+     - @@
+     - @@
+     - @@
+     - @@
+   * - SNDR of the same record before correction (dB)
+     - none
+     - @@
+     - @@
+     - @@
+     - @@
+   * - residual error of the unit-element estimate, RMS (% of an element)
+     - none
+     - @@
+     - @@
+     - @@
+     - @@
+   * - OTA1 / OTA2 gain in place given to the model (dB)
+     - none
+     - @@
+     - @@
+     - @@
+     - @@
+
+The residual error is the RMS over the eight elements of estimate less
+injected error, both with their mean removed, since a common error of every
+element is a gain error that the calibration does not estimate. With six noise
+seeds at tt the SNDR ranged from 63.24 to 63.62 dB, so a single record reads
+within about 0.2 dB.
+
+The error budget sets each term's analytic figure beside a model run with that
+impairment alone at the same corner (``budget_*_dbc`` and ``model_*_dbc`` in
+the bench's output). At tt in the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term, at -3 dBFS (dBc)
+     - analytic
+     - model, impairment alone
+   * - quantization, nine levels, NTF (1 - z^-1)^2
+     - @@
+     - @@
+   * - comparator offsets, 1.2 mV sigma at the comparator
+     - @@
+     - @@
+   * - kT/C
+     - @@
+     - @@
+   * - OTA1 thermal noise, sampled
+     - @@
+     - @@
+   * - flicker and current noise in band
+     - @@
+     - @@
+   * - element errors of 0.5 % RMS, uncorrected
+     - @@
+     - @@
+   * - element errors left after one block
+     - @@
+     - @@
+   * - adder gains, finite OTA gain, settling
+     - below the model's resolution (@@)
+     - below the model's resolution
+
+The analytic sum gives @@ dB against the @@ dB that the corrected model
+record reads. Finite OTA gain and incomplete settling barely move the loop's
+in-band NTF at these figures (a leak of about 0.0013 a clock in int1, a residue of
+about 2e-4), so their terms lie far below what a difference of two model runs
+can resolve.
+
+Calibration
+~~~~~~~~~~~
+
+The calibration works in the Walsh domain. Each clock the eight select bits
+of the conversion go through an 8-point Walsh-Hadamard transform, then ETF and
+the high-pass 1 - z^-1, and each of the seven non-zero components is
+multiplied by the high-passed code and summed, beside its own energy. The
+butterfly's cross-correlation between elements depends only on the XOR of
+their indices, so it is diagonal in this domain, and these sums are exactly
+the transforms of the architecture's eight correlations and XOR-class sums.
+Component 0 carries only the decorrelating term v/8 and the mean of the
+errors, which is a gain error, so it is dropped. At the end of a block seven
+sequential divisions and an inverse transform give the eight estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - block K
+     - 2^22 clocks of sums, then about 191 clocks of solving while the sums
+       hold, so an estimate every K + 191 clocks
+   * - correlation sums
+     - 31 bits (at most 192 a clock over 2^22 clocks, signed)
+   * - energy sums, total
+     - 32 and 35 bits
+   * - estimates
+     - 13 bits in 2^-16 of an element, clamped to ±4 % (±2621)
+   * - skip
+     - a block whose total energy is under 2^22 (r(0) under K/64) keeps the
+       previous estimates
+   * - correction
+     - DOUT = 4096 (c - 4) + round((2 S(k-1) - S(k-2)) / 128), with
+       S = sum_i e^_i (8 b_i - c), registered with CODE and no extra latency
+
+The logic bench (``logic_tb``) runs the calibration around the model in
+Icarus with blocks of 2^16 clocks: errors of +3 % and -2 % on two elements come
+back with their signs within 1.2 % (three times a short block's scatter), every
+estimate agrees with a Python reference written apart from the RTL within four
+words, DOUT matches the reference on every clock, a block parked at +FS is
+skipped and keeps its estimates, and a -3 dBFS record after it is better
+corrected than uncorrected. The reset tests fail on any unknown output.
+
+Estimates of a DC input parked between 0.8 and 0.95 FS for a whole block are
+biased (failure notes and ``doc/long_runs.rst``). The item stands in the
+pending list.
+
+Logic implementation (flow)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``dac_cal`` goes through the kit's stock OpenROAD flow (``flow/``,
+``benches/flow.py``) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty of sg13g2_stdcell, and is timed at each corner alone with a 5 %
+derate. The decision-to-select path is the combinational path from therm to
+sel, with the comparator's 1.5 ns decision before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result (CI run)
+   * - route violations (DRC and antenna)
+     - 0
+     - @@
+   * - worst setup slack, slow corner (ns)
+     - at least 0
+     - @@
+   * - worst hold slack, fast corner (ns)
+     - at least 0
+     - @@
+   * - decision to select, slow / fast corner (ns)
+     - 5
+     - @@
+   * - cells, core area
+     - reported
+     - @@
 
 Integrator loops (int1_ac, int2_ac)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -401,6 +624,24 @@ The loop gain of int1 with its clocks held in phase 2 is from
 (74.2 deg of differential phase margin at 164 MHz).
 
 .. image:: img/int1_loop_p2.png
+
+The model's spectra before and after correction, and each element's error
+beside its estimate after one block, are from ``make model-plots`` (model_sndr
+at tt, the real-number model with the block parameters of the tt schematic).
+
+.. image:: img/model_spectra.png
+
+.. image:: img/model_estimates.png
+
+SNDR against input level and the calibration against block length are from
+``make model-long`` at tt, on the same model (``doc/long_runs.rst`` has the
+tables, the long spectrum and the DC transfer). The peak SNDR is 64.5 dB at
+-1 dBFS after correction and 61.5 dB before it, and the dynamic range 66.6 dB.
+Blocks of 2^16 clocks are the shortest that reach 60 dB at -3 dBFS.
+
+.. image:: img/model_long_amplitude.png
+
+.. image:: img/model_long_blocks.png
 
 The noise plot is from the tt run at 125 C that ``make noise-check`` starts
 with, on the schematic. It draws the flicker and current noise of the in-band
