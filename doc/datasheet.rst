@@ -146,10 +146,101 @@ Blocks
 Results
 -------
 
-All figures are from the schematic with estimated wire loads, from the
-clean-clone CI run of ``signoff run`` on 2026-12-20 unless a paragraph names
-another run. Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold
-(1.08 V, -40 C), ff_cold (1.32 V, -40 C).
+All figures are from the clean-clone CI run of ``signoff run`` on 2026-12-21
+(the CI run) unless a paragraph names another run. The transistor figures come
+from the schematic with estimated wire loads, the extracted int1 figures from
+its layout, and the SNDR figures from the real-number model with the block
+parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
+(1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C).
+
+.. list-table:: Summary, worst corner of each row
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Result
+     - Source
+   * - DC error, sinc2 mean of 128 codes
+     - -0.5, 0, +0.5 FS, every corner
+     - 0.5 % FS
+     - 0.108 (ff_cold, +0.5 FS)
+     - schematic
+   * - DC error off the DAC levels
+     - -0.4375 FS, tt and ss_cold
+     - 0.5 % FS
+     - 0.066 (tt)
+     - schematic
+   * - transistors against the model, sinc2 mean
+     - the same inputs
+     - 0.5 % FS
+     - 0.108 (ff_cold, +0.5 FS)
+     - schematic and model
+   * - start-up
+     - supply ramp to CM within 30 mV
+     - 2 us
+     - 0.77 (ss_hot, ss_cold)
+     - schematic
+   * - analog power
+     - 1.2 V, tt
+     - 3.2 mW
+     - 1.62
+     - schematic
+   * - phase margin, int1 and int2, differential and CM
+     - both phases, every corner
+     - 60 deg
+     - 68.1 (int1 phase 1, ss_cold)
+     - schematic
+   * - phase margin, int1 differential
+     - phase 2, every corner
+     - 60 deg
+     - 73.3 (ff_cold)
+     - extracted
+   * - OTA1 DC gain in place (stretch)
+     - ss_cold
+     - 55 dB
+     - 52.9, missed
+     - schematic
+   * - int1 settling to 0.1 % of a full DAC step
+     - ss_hot and ss_cold
+     - 20 ns
+     - 16.9 (ss_cold)
+     - schematic
+   * - comparator offset sigma
+     - 30 samples, tt
+     - 5 mV (1.2 mV target)
+     - 1.14
+     - schematic
+   * - input-referred in-band noise, an estimate
+     - 125 C, every corner
+     - 100 uVrms
+     - 54.5 (ff_cold)
+     - schematic
+   * - SNDR at -3 dBFS, 0.5 % RMS element errors, after 2^22 clocks
+     - every corner's block parameters
+     - 60 dB (62 stretch)
+     - 63.06 (tt)
+     - model
+   * - largest MOS terminal voltage, int1 and quantizer
+     - ff_cold, -1, +1, +1.5 FS
+     - 1.6 V
+     - 2.018, missed
+     - schematic
+   * - slowest mid-rail switch
+     - every corner
+     - 7 time constants
+     - 10.85 (ss_cold)
+     - schematic
+   * - logic bench failures, unknown outputs after reset
+     - Icarus
+     - 0, 0
+     - 0, 0
+     - RTL
+   * - route violations, setup and hold slack, decision to select
+     - slow and fast corners, 5 % derate
+     - 0, 0 ns, 0 ns, 5 ns
+     - 0, 3.43 ns, 0.097 ns, 1.37 ns
+     - routed logic
 
 Whole modulator (mod_dc)
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -159,6 +250,13 @@ scrambler in the loop, and decodes the sinc2-weighted mean of 128 codes that
 start 8 clocks after the measured start-up. The error is in percent of full
 scale (0.6 V differential). -0.4375 FS lies a quarter LSB off a DAC level, so
 a loop whose integrators had stopped could not decode it exactly.
+
+The same bench then runs the model at this corner's block parameters (OTA
+gains, settling, adder gains; no noise and no mismatch, as the transistor run
+has none) for the same clocks after reset, and prints the difference of the
+two sinc2 means as model_diff_pct. In the CI run the model's mean equals every
+input exactly (-2, 0, +2 and -1.75 codes), so each difference equals the
+transistor error in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -256,28 +354,28 @@ follows. The same record's raw codes give the SNDR before correction.
      - ff_cold
    * - SNDR at -3 dBFS after 2^22 clocks of correction (dB)
      - 60, stretch 62
-     - @@
-     - @@
-     - @@
-     - @@
+     - 63.06
+     - 63.26
+     - 63.44
+     - 63.13
    * - SNDR of the same record before correction (dB)
      - none
-     - @@
-     - @@
-     - @@
-     - @@
+     - 58.96
+     - 59.05
+     - 59.19
+     - 58.93
    * - residual error of the unit-element estimate, RMS (% of an element)
      - none
-     - @@
-     - @@
-     - @@
-     - @@
+     - 0.044
+     - 0.065
+     - 0.044
+     - 0.031
    * - OTA1 / OTA2 gain in place given to the model (dB)
      - none
-     - @@
-     - @@
-     - @@
-     - @@
+     - 52.0 / 53.3
+     - 49.1 / 49.2
+     - 52.9 / 53.7
+     - 53.7 / 54.8
 
 The residual error is the RMS over the eight elements of estimate less
 injected error, both with their mean removed, since a common error of every
@@ -296,31 +394,31 @@ the bench's output). At tt in the CI run:
      - analytic
      - model, impairment alone
    * - quantization, nine levels, NTF (1 - z^-1)^2
-     - @@
-     - @@
+     - -64.15
+     - -64.07
    * - comparator offsets, 1.2 mV sigma at the comparator
-     - @@
-     - @@
+     - -74.12
+     - -74.24
    * - kT/C
-     - @@
-     - @@
+     - -79.46
+     - -80.17
    * - OTA1 thermal noise, sampled
-     - @@
-     - @@
+     - -80.58
+     - -80.55
    * - flicker and current noise in band
-     - @@
-     - @@
+     - -84.45
+     - -85.26
    * - element errors of 0.5 % RMS, uncorrected
-     - @@
-     - @@
+     - -61.27
+     - -61.13
    * - element errors left after one block
-     - @@
-     - @@
+     - -81.86 (0.050 % left)
+     - -83.53 (0.044 % left)
    * - adder gains, finite OTA gain, settling
-     - below the model's resolution (@@)
+     - below the model's resolution (-77.7 dBc)
      - below the model's resolution
 
-The analytic sum gives @@ dB against the @@ dB that the corrected model
+The analytic sum gives 63.44 dB against the 63.06 dB that the corrected model
 record reads. Finite OTA gain and incomplete settling barely move the loop's
 in-band NTF at these figures (a leak of about 0.0013 a clock in int1, a residue of
 about 2e-4), so their terms lie far below what a difference of two model runs
@@ -390,19 +488,19 @@ sel, with the comparator's 1.5 ns decision before it.
      - Result (CI run)
    * - route violations (DRC and antenna)
      - 0
-     - @@
+     - 0
    * - worst setup slack, slow corner (ns)
      - at least 0
-     - @@
+     - 3.43 (4.23 at the fast corner)
    * - worst hold slack, fast corner (ns)
      - at least 0
-     - @@
+     - 0.097 (0.300 at the slow corner)
    * - decision to select, slow / fast corner (ns)
      - 5
-     - @@
+     - 1.37 / 0.57
    * - cells, core area
      - reported
-     - @@
+     - 12,724 cells without fillers and taps, core 0.376 mm2
 
 Integrator loops (int1_ac, int2_ac)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -569,7 +667,7 @@ First integrator layout
 int1 is drawn by script from the kit's PCells (``make layout``), 1266 x
 161 um, 0.204 mm2, with the sixteen DAC units and Cint's 32 units in one
 common-centroid array inside a ring of dummies. ``signoff run
-signoff/int1.toml`` of 2026-12-20 passed DRC, LVS and the planted layout fault,
+signoff/int1.toml`` in the CI run passed DRC, LVS and the planted layout fault,
 and met pm_int1_dm on the extracted netlist at every corner (the figures are
 from the extracted layout).
 
@@ -650,3 +748,34 @@ the held circuit, so they are drawn as the flat density that gives their
 in-band figure.
 
 .. image:: img/noise.png
+
+Running it
+----------
+
+The PDK must be at ``$PDK_ROOT/ihp-sg13g2`` and OpenROAD-flow-scripts at
+``$FLOW_HOME``. ``make setup`` installs the Python packages and builds the
+scrambler for d_cosim. The main commands are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``make test``
+     - the pytest cases, then ``signoff run`` on ``signoff/firsigma.toml`` and
+       ``signoff/int1.toml``, then the pending list (about 100 minutes on 8
+       cores)
+   * - ``make dc VIN_FS=0.5 CORNER=tt``
+     - one whole-modulator conversion on transistors, with its model
+       comparison
+   * - ``signoff sim signoff/firsigma.toml model_sndr --corner tt``
+     - the block runs and the model's SNDR with calibration at one corner
+       (about 3 CPU minutes)
+   * - ``make logic``
+     - the logic bench in Icarus
+   * - ``make flow``
+     - dac_cal through the OpenROAD flow (about 14 minutes on 2 cores)
+   * - ``make model-long``, ``make model-plots``
+     - the long model runs and the datasheet's model plots
+   * - ``make layout``
+     - int1's GDS and its LVS netlist into ``build/layout``
