@@ -14,16 +14,28 @@ from firsigma.modelparams import model_parameters  # noqa: E402
 
 CLOCK_PERIOD = 50e-9
 CLOCKS = 160
-RAMP = 200e-9
-RESET_RELEASE = 300e-9
-RESET_CLOCKS = 6            # CLK rises before RST_N is released
 SAMPLE_DELAY = 20e-9        # after each CLK rise: latch holds the last decision, p1 settled
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "scrambler_cosim.so"
 
 SIGNALS = ["v(clk)", "v(t7)", "v(t6)", "v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)",
            "v(x1p)", "v(x1n)", "v(x2p)", "v(x2n)", "v(vcm)",
            "v(vdda)", "i(vsupply)", "v(vrefp)", "i(vrefp_source)", "v(vrefn)", "i(vrefn_source)",
-           "i(vcm_source)", "v(ibias)", "i(vibias_meter)"]
+           "i(vcm_source)", "v(ibias)", "i(vibias_meter)", "v(xdut.p2)",
+           "v(xdut.sel7)", "v(xdut.sel6)", "v(xdut.sel5)", "v(xdut.sel4)",
+           "v(xdut.sel3)", "v(xdut.sel2)", "v(xdut.sel1)", "v(xdut.sel0)"]
+
+# Two start-ups. The default runs CLK from t = 0 through the supply ramp and releases RST_N
+# after six CLK rises. The late start ramps everything faster, starts CLK 50 ns after the ramp
+# and releases RST_N at its first rise, with stiffer references, a lighter VCM and a slower
+# time step limit, the case in which the select path once lost its events at ff_cold.
+STIMULI = {
+    0: {"ramp": 200e-9, "clock_delay": 0.0, "clock_edge": 100e-12, "clock_source": 50,
+        "reset": 300e-9, "reset_source": 50, "reset_clocks": 6, "ref_source": 10, "ref_cap": "1n",
+        "vcm_source": 10, "vcm_cap": "1n", "input_source": 50, "tran": "tran 0.5n {stop} 0 2n"},
+    1: {"ramp": 100e-9, "clock_delay": 150e-9, "clock_edge": 300e-12, "clock_source": 50,
+        "reset": 150e-9, "reset_source": 1000, "reset_clocks": 0, "ref_source": 5, "ref_cap": "1n",
+        "vcm_source": 10, "vcm_cap": "100p", "input_source": 100, "tran": "tran 0.2n {stop}"},
+}
 
 DECK = """* mod_dc: firsigma converting vin_fs = {vin_fs}
 .include {header}
@@ -42,34 +54,34 @@ rlogic vddd_source vddd 0.5
 cdecouple_logic vddd 0 2n
 
 vrefp_source vrefp_drive 0 pwl(0 0 {ramp} 0.9)
-rrefp vrefp_drive vrefp 10
-crefp vrefp 0 1n
+rrefp vrefp_drive vrefp {ref_source}
+crefp vrefp 0 {ref_cap}
 vrefn_source vrefn_drive 0 pwl(0 0 {ramp} 0.3)
-rrefn vrefn_drive vrefn 10
-crefn vrefn 0 1n
+rrefn vrefn_drive vrefn {ref_source}
+crefn vrefn 0 {ref_cap}
 vcm_source vcm_drive 0 pwl(0 0 {ramp} 0.6)
-rcm vcm_drive vcm 10
-ccm vcm 0 1n
+rcm vcm_drive vcm {vcm_source}
+ccm vcm 0 {vcm_cap}
 
 vinp_source vinp_drive 0 pwl(0 0 {ramp} {vinp})
-rinp vinp_drive vinp 50
+rinp vinp_drive vinp {input_source}
 vinn_source vinn_drive 0 pwl(0 0 {ramp} {vinn})
-rinn vinn_drive vinn 50
+rinn vinn_drive vinn {input_source}
 
 * bias current sunk from the pin, ramped with the supply
 vibias_meter ibias ibias_sink 0
 iibias ibias_sink 0 pwl(0 0 {ramp} 10u)
 
-vclk_source clk_drive 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
-rclk clk_drive clk 50
+vclk_source clk_drive 0 pulse(0 {vdd} {clock_delay} {clock_edge} {clock_edge} {clock_high} 50n)
+rclk clk_drive clk {clock_source}
 vreset rst_drive 0 pwl(0 0 {reset} 0 {reset_edge} {vddd})
-rreset rst_drive rst_n 50
+rreset rst_drive rst_n {reset_source}
 
 
 .save {saves}
 .control
 set num_threads=1
-tran 0.5n {stop} 0 2n
+{tran}
 wrdata mod_dc.dat {signals}
 .endc
 .end
@@ -82,15 +94,16 @@ def save_name(signal: str) -> str:
     return name if kind == "v" else name + "#branch"
 
 
-def write_deck(work: Path, vin_fs: float, vdd: float, vddd: float) -> Path:
+def write_deck(work: Path, vin_fs: float, vdd: float, vddd: float, stimulus: dict) -> Path:
     deck = work / "mod_dc.sp"
+    stop = stimulus["clock_delay"] + CLOCKS * CLOCK_PERIOD
+    fields = {key: value for key, value in stimulus.items() if key != "tran"}
     deck.write_text(DECK.format(
         vin_fs=vin_fs, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=ROOT, ramp=RAMP, vdd=vdd, vddd=vddd,
-        vinp=0.6 + 0.3 * vin_fs, vinn=0.6 - 0.3 * vin_fs,
-        reset=RESET_RELEASE, reset_edge=RESET_RELEASE + 100e-12,
-        saves=" ".join(save_name(signal) for signal in SIGNALS), stop=CLOCKS * CLOCK_PERIOD,
-        signals=" ".join(SIGNALS)))
+        root=ROOT, vdd=vdd, vddd=vddd, vinp=0.6 + 0.3 * vin_fs, vinn=0.6 - 0.3 * vin_fs,
+        clock_high=CLOCK_PERIOD / 2 - stimulus["clock_edge"], reset_edge=stimulus["reset"] + 100e-12,
+        saves=" ".join(save_name(signal) for signal in SIGNALS), tran=stimulus["tran"].format(stop=stop),
+        signals=" ".join(SIGNALS), **fields))
     return deck
 
 
@@ -112,12 +125,16 @@ def main() -> None:
     vin_fs = float(os.environ["SIGNOFF_VIN_FS"])
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    late_start = os.environ.get("SIGNOFF_LATE_START", "0")
+    if late_start not in ("0", "1", "0.0", "1.0"):
+        raise BenchError(f"late_start = {late_start}, where 0 and 1 are the start-ups")
+    stimulus = STIMULI[int(float(late_start))]
     if not COSIM_LIBRARY.exists():
         raise BenchError(f"{COSIM_LIBRARY} is missing; run 'make cosim' first")
 
     work = run_dir("mod_dc")
     shutil.copy(COSIM_LIBRARY, work / COSIM_LIBRARY.name)
-    deck = write_deck(work, vin_fs, vdd, vddd)
+    deck = write_deck(work, vin_fs, vdd, vddd, stimulus)
     log = run(["ngspice", "-b", deck.name], work, "ngspice.log")
     if "Error" in log and "No. of Data Rows" not in log:
         raise BenchError("ngspice reported an error; see ngspice.log")
@@ -135,6 +152,17 @@ def main() -> None:
         raise BenchError("the integrators' common mode never held within 30 mV of VCM")
 
     first = decode.window_start(sample_times, startup, CLOCK_PERIOD)
+
+    # every phase 2 after start-up selects as many elements as the thermometer holds
+    checked, failing = decode.select_mismatches(
+        time, wave["v(xdut.p2)"], [wave[f"v(xdut.sel{k})"] for k in range(7, -1, -1)],
+        [wave[f"v(t{k})"] for k in range(7, -1, -1)], vdd / 2, startup)
+    if len(checked) < decode.WINDOW:
+        raise BenchError(f"only {len(checked)} phase-2 pulses after start-up were checked")
+    np.savetxt(work / "select_failures.txt", np.array(failing), fmt="%.4e",
+               header="start of each phase 2 whose selected count differs from the thermometer")
+    print(f"select_checks = {len(checked)}")
+    print(f"select_errors = {len(failing)}")
     window = codes[first:first + decode.WINDOW]
     mean_code = decode.sinc2_mean(window)
     t_start = sample_times[first] - CLOCK_PERIOD
@@ -152,7 +180,7 @@ def main() -> None:
     parameters["vin_fs"] = vin_fs
     model_work = work / "model"
     command = model.build(model_work, "icarus")
-    model_first = max(first - RESET_CLOCKS, decode.SETTLE_CLOCKS)
+    model_first = max(first - stimulus["reset_clocks"], decode.SETTLE_CLOCKS)
     table = model.simulate(command, model_work, parameters, model_first + decode.WINDOW)
     model_mean = decode.sinc2_mean(table[model_first:, 1] - 4)
 
@@ -166,6 +194,9 @@ def main() -> None:
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"model_mean_code = {model_mean:.5f}")
     print(f"model_diff_pct = {abs(decode.error_pct(mean_code, 0) - decode.error_pct(model_mean, 0)):.4f}")
+    if failing:
+        raise BenchError(f"{len(failing)} of {len(checked)} phase-2 pulses selected a count other than the "
+                         f"thermometer's, the first at {failing[0] * 1e6:.3f} us")
 
 
 if __name__ == "__main__":

@@ -110,3 +110,58 @@ def test_mean_power_rejects_a_window_outside_the_record():
         decode.mean_power_w(time, 0.5e-6, 2e-6, [(np.ones(11), np.ones(11))])
     with pytest.raises(DecodeError):
         decode.mean_power_w(time, 0.5e-6, 0.5e-6, [(np.ones(11), np.ones(11))])
+
+
+def _select_record():
+    """Three phase-2 pulses of 20 ns in a 150 ns record; thermometer code 3 ones.
+
+    SEL carries 3 ones in the first and last pulse, and 2 in the middle one.
+    """
+    time = np.linspace(0.0, 150e-9, 1501)
+    phase2 = np.where((time % 50e-9 > 25e-9) & (time % 50e-9 < 45e-9), 1.2, 0.0)
+    high, low = np.full(time.shape, 1.2), np.zeros(time.shape)
+    thermometer = [high] * 3 + [low] * 5
+    dropped = np.where((time > 60e-9) & (time < 100e-9), 0.0, 1.2)
+    selects = [low, high, low, dropped, low, high, low, low]
+    return time, phase2, selects, thermometer
+
+
+def test_high_intervals_pairs_each_rise_with_its_fall():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    clock = np.array([1.2, 0.0, 1.2, 1.2, 0.0, 1.2])
+    pulses = decode.high_intervals(time, clock, 0.6)
+    assert len(pulses) == 1
+    assert pulses[0] == pytest.approx((1.5, 3.5))
+
+
+def test_select_mismatches_finds_the_pulse_with_a_lost_element():
+    time, phase2, selects, thermometer = _select_record()
+    checked, failing = decode.select_mismatches(time, phase2, selects, thermometer, 0.6, 0.0)
+    assert checked == pytest.approx([25e-9, 75e-9, 125e-9], abs=0.2e-9)
+    assert failing == pytest.approx([75e-9], abs=0.2e-9)
+
+
+def test_select_mismatches_flags_an_extra_element_too():
+    time, phase2, selects, thermometer = _select_record()
+    extra = list(selects)
+    extra[7] = np.where(time > 110e-9, 1.2, 0.0)
+    checked, failing = decode.select_mismatches(time, phase2, extra, thermometer, 0.6, 0.0)
+    assert failing == pytest.approx([75e-9, 125e-9], abs=0.2e-9)
+
+
+def test_select_mismatches_skips_pulses_before_start_up():
+    time, phase2, selects, thermometer = _select_record()
+    checked, failing = decode.select_mismatches(time, phase2, selects, thermometer, 0.6, 100e-9)
+    assert checked == pytest.approx([125e-9], abs=0.2e-9)
+    assert failing == []
+
+
+def test_select_mismatches_rejects_missing_lines_and_garbled_traces():
+    time, phase2, selects, thermometer = _select_record()
+    with pytest.raises(DecodeError):
+        decode.select_mismatches(time, phase2, selects[:7], thermometer, 0.6, 0.0)
+    garbled = list(thermometer)
+    garbled[2] = garbled[2].copy()
+    garbled[2][10] = np.nan
+    with pytest.raises(DecodeError):
+        decode.select_mismatches(time, phase2, selects, garbled, 0.6, 0.0)

@@ -117,3 +117,50 @@ def mean_power_w(time, t_start, t_stop, supplies):
         power = -np.interp(grid, time, volts) * np.interp(grid, time, amps)
         total += np.trapezoid(power, grid) / (t_stop - t_start)
     return float(total)
+
+
+def high_intervals(time, clock, threshold):
+    """(start, stop) of every complete high pulse of clock, linearly interpolated."""
+    time, (clock,) = _check_trace(time, clock)
+    above = clock > threshold
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+
+    def crossing(index):
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = clock[index], clock[index + 1]
+        return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+    starts, stops = crossing(rises), crossing(falls)
+    pulses = []
+    for start in starts:
+        later = stops[stops > start]
+        if len(later):
+            pulses.append((float(start), float(later[0])))
+    return pulses
+
+
+# points of each phase 2 where the selected count is compared, as fractions of the phase
+SELECT_CHECK_POINTS = (0.25, 0.5, 0.9)
+
+
+def select_mismatches(time, phase2, selects, thermometer, threshold, after_s):
+    """Phase 2 pulses that start after after_s, and those among them in which the
+    count of selected DAC elements differs from the thermometer count at any check point.
+
+    Returns (checked start times, failing start times).
+    """
+    time, levels = _check_trace(time, *selects, *thermometer)
+    if len(selects) != 8 or len(thermometer) != 8:
+        raise DecodeError(f"{len(selects)} select and {len(thermometer)} thermometer lines where the DAC has 8")
+    checked, failing = [], []
+    for start, stop in high_intervals(time, phase2, threshold):
+        if start < after_s:
+            continue
+        points = [start + fraction * (stop - start) for fraction in SELECT_CHECK_POINTS]
+        selected = sum((np.interp(points, time, level) > threshold).astype(int) for level in levels[:8])
+        wanted = sum((np.interp(points, time, level) > threshold).astype(int) for level in levels[8:])
+        checked.append(start)
+        if np.any(selected != wanted):
+            failing.append(start)
+    return checked, failing
