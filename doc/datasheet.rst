@@ -701,6 +701,7 @@ from the extracted layout).
      - 53.71
 
 The whole-modulator figures above still come from int1's schematic. With the
+extracted int1 the loop misses the DC rows at ss_cold (pending list). With the
 extracted int1 in its place, the settling testbench at ss_cold gives the
 schematic's DAC step (-294.7 and +302.9 mV) and settles in 18.32 ns against
 20 ns (``doc/layout.rst``).

@@ -89,7 +89,8 @@ followed by the pending list:
 int1 is drawn by `layout/int1.py` (`make layout`), 0.204 mm2, DRC clean and
 LVS matched; `doc/layout.rst` describes it. The "layout run" above is the
 `signoff run signoff/int1.toml` step of the CI run below. The whole modulator
-still simulates int1's schematic. On the extracted int1 the settling
+still simulates int1's schematic. With the extracted int1 the loop misses the
+DC rows at ss_cold (pending list). On the extracted int1 the settling
 testbench at ss_cold now gives the schematic's DAC step (-294.7 and +302.9 mV
 against -293.8 and +296.6 mV) and settles in 18.32 ns against 16.92 ns on the
 schematic (see the pending list for what else keeps the schematic there).
