@@ -59,12 +59,14 @@ noise-check: setup
 	$(PYTHON) benches/noise_check.py > build/noise_check/result.txt; status=$$?; \
 	cat build/noise_check/result.txt; exit $$status
 
-CONFIGS := signoff/firsigma.toml signoff/int1.toml
-
-# every configuration runs, and the target fails if any of them failed
+# Both configurations run, and the target fails if either failed. The drawn int1 runs beside the
+# whole modulator, whose two waves of mod_dc runs leave cores idle at their end; its log follows.
 test: setup layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build; status=0; \
+	signoff run signoff/int1.toml > build/int1_signoff.log 2>&1 & drawn=$$!; \
+	signoff run signoff/firsigma.toml || status=1; \
+	wait $$drawn || status=1; cat build/int1_signoff.log; \
 	echo "pending rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 # every block's short bench at the crossed corners, outside CI; results in build/crossed

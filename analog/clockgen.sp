@@ -7,6 +7,11 @@ xmn y a vssa vssa sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.34p} ad={wn*0.34p
 xmp y a vdda vdda sg13_lv_pmos w={wp*1u} l=0.13u ng={ngp} as={wp*0.34p} ad={wp*0.34p} ps={2*(wp+0.34)*1u} pd={2*(wp+0.34)*1u} ; twice the nmos for equal edges
 .ends
 
+.subckt clk_slowinv a y vdda vssa
+xmn y a vssa vssa sg13_lv_nmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long channel, about 0.3 ns a stage at ss_cold
+xmp y a vdda vdda sg13_lv_pmos w=0.6u l=0.8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the nmos for equal edges
+.ends
+
 .subckt clk_nor2 a b y vdda vssa wn=1 wp=4
 xmna y a vssa vssa sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.34p} ad={wn*0.34p} ps={2*(wn+0.34)*1u} pd={2*(wn+0.34)*1u} ; width from the instance
 xmnb y b vssa vssa sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.34p} ad={wn*0.34p} ps={2*(wn+0.34)*1u} pd={2*(wn+0.34)*1u} ; width from the instance
@@ -29,8 +34,21 @@ xc y vssa cap_cmim w={cw*1u} l={cw*1u} ; sets the delay with the resistor
 xin0 clk ckb vdda vssa clk_inv wn=1 wp=2 ngp=1 ; light load on the 50 ohm clock line
 xin1 ckb ck vdda vssa clk_inv wn=2 wp=4 ngp=1 ; drives the stretch, strobe and logic clock
 
-* CLK stretched at its falling edge, so the strobe leads the end of p1 by at least 2 ns
-xst ck sb vdda vssa clk_slowrise wn=2 wp=6 rl=34 cw=8.165 ; 29 kohm and 100 fF, 2.1 ns at ff_cold
+* CLK delayed for the phases and the logic clock
+* The phases follow the strobe by this delay on both edges, so the decision, the logic clock and
+* the scrambler's select path all fit before p2. Gates, not an RC, so that it tracks the
+* comparators' decision over the corners and every edge stays sharp.
+xd1 ck d1 vdda vssa clk_slowinv
+xd2 d1 d2 vdda vssa clk_slowinv
+xd3 d2 d3 vdda vssa clk_slowinv
+xd4 d3 d4 vdda vssa clk_slowinv
+xd5 d4 d5 vdda vssa clk_slowinv
+xd6 d5 d6 vdda vssa clk_slowinv
+xdb1 d6 ckdb vdda vssa clk_inv wn=1 wp=2 ngp=1 ; drives the logic clock and the next buffer
+xdb2 ckdb ckd vdda vssa clk_inv wn=2 wp=4 ngp=1 ; drives the stretch
+
+* delayed CLK stretched at its falling edge, so the strobe leads the end of p1 by at least 4 ns
+xst ckd sb vdda vssa clk_slowrise wn=2 wp=6 rl=34 cw=8.165 ; 29 kohm and 100 fF, 2.1 ns at ff_cold
 xss sb s vdda vssa clk_inv wn=1 wp=2 ngp=1 ; restores the slow edge, phase 2 request
 xsr s sr vdda vssa clk_inv wn=1 wp=2 ngp=1 ; phase 1 request, so neither NOR sees the slow edge
 
@@ -73,7 +91,7 @@ xe2d p2e p2eb vdda vssa clk_inv wn=2 wp=4 ngp=1 ; p2eb, 105 fF, one gate behind 
 * strobe and logic clock
 xs1 ck strobe vdda vssa clk_inv wn=3 wp=6 ngp=1 ; strobe, 85 fF
 xs2 strobe strobeb vdda vssa clk_inv wn=0.75 wp=1.5 ngp=1 ; strobeb, 30 fF
-xl1 ckb clkl vdda vssa clk_inv wn=1 wp=2 ngp=1 ; clkl, wire only
+xl1 ckdb clkl vdda vssa clk_inv wn=1 wp=2 ngp=1 ; clkl, wire only
 
 * wire loads
 xcwp1 p1 vssa cparasitic c=20f
@@ -89,6 +107,8 @@ xcwstrobeb strobeb vssa cparasitic c=20f
 xcwclkl clkl vssa cparasitic c=20f
 xcwckb ckb vssa cparasitic c=5f
 xcwck ck vssa cparasitic c=5f
+xcwckd ckd vssa cparasitic c=5f
+xcwckdb ckdb vssa cparasitic c=5f
 xcws s vssa cparasitic c=5f
 xcwsb sb vssa cparasitic c=5f
 xcwr1 r1 vssa cparasitic c=5f

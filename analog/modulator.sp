@@ -41,15 +41,16 @@ xwire_sel1 sel1 vssa cparasitic c=15f
 xwire_sel0 sel0 vssa cparasitic c=15f
 
 * scrambler
-* The bridge and core delays stand for the routed logic: 0.1 ns in, 2 ns
-* through the butterfly, 0.2 ns edges out, against the 5 ns the loop allows.
+* The logic registers the thermometer code on clkl's falling edge, so SEL changes once a clock.
+* logic_delay stands for the routed clock-to-select path of the bench's corner; with the bridges'
+* 0.1 ns in and 0.2 ns edges out it must place SEL within 5 ns of the latest decision.
 * The input bridge switches at the logic supply's own thresholds.
 atologic [clkl rst_n t7 t6 t5 t4 t3 t2 t1 t0] [clk_d rst_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] to_logic
 ascrambler [clk_d rst_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] [sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] scrambler_core
 atoanalog [sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] [sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0] to_analog
 
 .model to_logic adc_bridge in_low={0.45*vddd} in_high={0.55*vddd} rise_delay=0.1n fall_delay=0.1n
-.model scrambler_core d_cosim simulation="./scrambler_cosim.so" delay=2n
+.model scrambler_core d_cosim simulation="./scrambler_cosim.so" delay={logic_delay}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 
 .ends firsigma

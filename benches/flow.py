@@ -85,12 +85,15 @@ def judge_corner(reports: Path, corner: str, since: float) -> dict:
     if unannotated:
         raise BenchError(f"{len(unannotated)} drivers without parasitics at the {corner} corner, "
                          f"such as {unannotated[0]}")
-    scrambler = flowreport.longest_port_path(fresh(reports / f"scrambler_{corner}.rpt", since),
-                                             r"therm\[\d\]", r"sel\[\d\]")
+    # decision to select: the decision's lead on clk's fall, then the fall to sel
+    scrambler = flowreport.longest_clocked_path(fresh(reports / f"scrambler_{corner}.rpt", since),
+                                                "clk", "fall", r"sel\[\d\]")
+    offsets = flowreport.sdc_values(SDC.read_text(), ["register_offset", "decision"])
+    lead = offsets["register_offset"] - offsets["decision"]
     return {
         "setup": flowreport.worst_slack(fresh(reports / f"setup_{corner}.rpt", since), "max").slack,
         "hold": flowreport.worst_slack(fresh(reports / f"hold_{corner}.rpt", since), "min").slack,
-        "scrambler": scrambler.delay,
+        "scrambler": lead + scrambler.after_edge("clk", "fall"),
         "design": flowreport.named_figures(fresh(reports / f"design_{corner}.rpt", since),
                                            ["cells", "core_area_um2"]),
     }

@@ -54,7 +54,7 @@ rinn vinn_drive vinn 50
 vclk_source clk_drive 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 rclk clk_drive clk 50
 * every element to VREFP in one clock, to VREFN in the next, changing early in p1
-vsel_source sel_drive 0 pulse(0 {vdd} 5n 200p 200p 49.8n 100n)
+vsel_source sel_drive 0 pulse(0 {vdd} 10n 200p 200p 49.8n 100n)
 rsel sel_drive sel 200
 
 .option method=gear reltol=1e-4

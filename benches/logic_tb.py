@@ -41,9 +41,11 @@ def write_vectors(path: Path) -> None:
         for cycle in range(RESET_CYCLES + RUN_CYCLES):
             rst_n = int(cycle >= RESET_CYCLES)
             therm = (1 << stimulus.randint(0, 8)) - 1
-            out.write(f"{rst_n} {therm:02x} {model.select(therm):02x}\n")
             if rst_n:
-                model.clock()
+                model.fall(therm)
+            else:
+                model.reset()
+            out.write(f"{rst_n} {therm:02x} {model.select:02x}\n")
 
 
 def simulate(work: Path, bench: str, sources, plusargs=(), parameters=None) -> dict:
@@ -85,7 +87,8 @@ def calibration_case(work: Path) -> list:
     plusargs = [f"+record={record_path}", f"+settle_clocks={SETTLE_CLOCKS}", f"+record_clocks={RECORD_CLOCKS}",
                 f"+amplitude_fs={AMPLITUDE_FS:.6f}", f"+frequency={SIGNAL_BIN / RECORD_CLOCKS:.12f}"]
     plusargs += [f"+element_error_pct{element}={value}" for element, value in PLANTED_PCT.items()]
-    simulate(work, "dac_cal_model_tb", [MODEL] + CALIBRATION, plusargs, {"BLOCK_LOG2": BLOCK_LOG2})
+    log = simulate(work, "dac_cal_model_tb", [MODEL] + CALIBRATION, plusargs, {"BLOCK_LOG2": BLOCK_LOG2})
+    select_errors, = require(log, ["select_errors"])
     record = calibration.read_record(record_path)
     codes, select = record["codes"], record["select"]
     block = 1 << BLOCK_LOG2
@@ -96,9 +99,11 @@ def calibration_case(work: Path) -> list:
         if not passed:
             misses.append(name)
 
+    print(f"select_errors = {select_errors:.0f}")
+    check("select", select_errors == 0)
     check("code", np.array_equal(record["code"], codes))
     check("select_count", np.array_equal(select.sum(axis=1), codes))
-    if misses:
+    if {"code", "select_count"} & set(misses):
         return misses
 
     # block one estimates, block two skipped and nothing else ended

@@ -24,21 +24,30 @@ SIGNALS = ["v(clk)", "v(t7)", "v(t6)", "v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1
            "v(xdut.sel7)", "v(xdut.sel6)", "v(xdut.sel5)", "v(xdut.sel4)",
            "v(xdut.sel3)", "v(xdut.sel2)", "v(xdut.sel1)", "v(xdut.sel0)"]
 
+# Clock-to-select time of the logic at each process corner, without the bridges' 0.2 ns. At the
+# slow corners the two make up the 3.2 ns that the flow's constraints allow from clkl's fall,
+# which lands 3.3 ns after the strobe at the latest: SEL then comes 5 ns after a decision taken
+# 1.5 ns after the strobe. The typical and fast corners scale the 3.2 ns by the routed logic's
+# own fast-to-slow ratio, 0.42, and about 0.65 between.
+LOGIC_DELAY = {"ss": 3.0e-9, "tt": 1.9e-9, "ff": 1.15e-9}
+
 # Two start-ups. The default runs CLK from t = 0 through the supply ramp and releases RST_N
 # after six CLK rises. The late start ramps everything faster, starts CLK 50 ns after the ramp
-# and releases RST_N at its first rise, with stiffer references, a lighter VCM and a slower
-# time step limit, the case in which the select path once lost its events at ff_cold.
+# and releases RST_N at its first rise, with stiffer references and a lighter VCM, the case in
+# which the select path once lost its events at ff_cold. Both keep the 2 ns step limit, with
+# which that lock came back as well, because a 0.2 ns limit costs half as much CPU again.
 STIMULI = {
     0: {"ramp": 200e-9, "clock_delay": 0.0, "clock_edge": 100e-12, "clock_source": 50,
         "reset": 300e-9, "reset_source": 50, "reset_clocks": 6, "ref_source": 10, "ref_cap": "1n",
         "vcm_source": 10, "vcm_cap": "1n", "input_source": 50, "tran": "tran 0.5n {stop} 0 2n"},
     1: {"ramp": 100e-9, "clock_delay": 150e-9, "clock_edge": 300e-12, "clock_source": 50,
         "reset": 150e-9, "reset_source": 1000, "reset_clocks": 0, "ref_source": 5, "ref_cap": "1n",
-        "vcm_source": 10, "vcm_cap": "100p", "input_source": 100, "tran": "tran 0.2n {stop}"},
+        "vcm_source": 10, "vcm_cap": "100p", "input_source": 100, "tran": "tran 0.2n {stop} 0 2n"},
 }
 
 DECK = """* mod_dc: firsigma converting vin_fs = {vin_fs}
 .include {header}
+.param logic_delay={logic_delay}
 .include {netlist}
 .include {root}/analog/modulator.sp
 
@@ -94,7 +103,7 @@ def save_name(signal: str) -> str:
     return name if kind == "v" else name + "#branch"
 
 
-def write_deck(work: Path, vin_fs: float, vdd: float, vddd: float, stimulus: dict) -> Path:
+def write_deck(work: Path, vin_fs: float, vdd: float, vddd: float, stimulus: dict, logic_delay: float) -> Path:
     deck = work / "mod_dc.sp"
     stop = stimulus["clock_delay"] + CLOCKS * CLOCK_PERIOD
     fields = {key: value for key, value in stimulus.items() if key != "tran"}
@@ -103,7 +112,7 @@ def write_deck(work: Path, vin_fs: float, vdd: float, vddd: float, stimulus: dic
         root=ROOT, vdd=vdd, vddd=vddd, vinp=0.6 + 0.3 * vin_fs, vinn=0.6 - 0.3 * vin_fs,
         clock_high=CLOCK_PERIOD / 2 - stimulus["clock_edge"], reset_edge=stimulus["reset"] + 100e-12,
         saves=" ".join(save_name(signal) for signal in SIGNALS), tran=stimulus["tran"].format(stop=stop),
-        signals=" ".join(SIGNALS), **fields))
+        signals=" ".join(SIGNALS), logic_delay=logic_delay, **fields))
     return deck
 
 
@@ -129,12 +138,15 @@ def main() -> None:
     if late_start not in ("0", "1", "0.0", "1.0"):
         raise BenchError(f"late_start = {late_start}, where 0 and 1 are the start-ups")
     stimulus = STIMULI[int(float(late_start))]
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in LOGIC_DELAY:
+        raise BenchError(f"no logic delay for process corner '{process}'")
     if not COSIM_LIBRARY.exists():
         raise BenchError(f"{COSIM_LIBRARY} is missing; run 'make cosim' first")
 
     work = run_dir("mod_dc")
     shutil.copy(COSIM_LIBRARY, work / COSIM_LIBRARY.name)
-    deck = write_deck(work, vin_fs, vdd, vddd, stimulus)
+    deck = write_deck(work, vin_fs, vdd, vddd, stimulus, LOGIC_DELAY[process])
     log = run(["ngspice", "-b", deck.name], work, "ngspice.log")
     if "Error" in log and "No. of Data Rows" not in log:
         raise BenchError("ngspice reported an error; see ngspice.log")
@@ -163,6 +175,14 @@ def main() -> None:
                header="start of each phase 2 whose selected count differs from the thermometer")
     print(f"select_checks = {len(checked)}")
     print(f"select_errors = {len(failing)}")
+
+    # SEL must hold still through every phase 2 after start-up
+    moving = decode.edges_within(time, wave["v(xdut.p2)"], [wave[f"v(xdut.sel{k})"] for k in range(8)],
+                                 vdd / 2, startup)
+    print(f"select_edges_in_p2 = {len(moving)}")
+    lead = decode.select_lead(time, wave["v(xdut.p2)"], [wave[f"v(xdut.sel{k})"] for k in range(8)],
+                              vdd / 2, startup, CLOCK_PERIOD / 2)
+    print(f"select_lead_ns = {lead * 1e9:.3f}")
     window = codes[first:first + decode.WINDOW]
     mean_code = decode.sinc2_mean(window)
     t_start = sample_times[first] - CLOCK_PERIOD
@@ -194,6 +214,8 @@ def main() -> None:
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"model_mean_code = {model_mean:.5f}")
     print(f"model_diff_pct = {abs(decode.error_pct(mean_code, 0) - decode.error_pct(model_mean, 0)):.4f}")
+    if moving:
+        raise BenchError(f"SEL moved while p2 was high {len(moving)} times, the first at {moving[0] * 1e6:.3f} us")
     if failing:
         raise BenchError(f"{len(failing)} of {len(checked)} phase-2 pulses selected a count other than the "
                          f"thermometer's, the first at {failing[0] * 1e6:.3f} us")

@@ -17,11 +17,15 @@ Operation
 Both integrators delay and integrate in phase 2. In phase 1 the eight unit
 caps of each side sample the input through bootstrapped switches, int2 samples
 x1, and the quantizer's adders track u, x1, x2 and their thresholds. The
-comparators are strobed about 2 ns before phase 1 ends, so the adder sees u a
-little early; that error enters ahead of the quantizer and the loop shapes it.
-The latched thermometer code goes through the scrambler, and in phase 2 each
-unit cap's bottom plate is driven to VREFP or VREFN by its select bit while
-int1 integrates the difference.
+comparators are strobed on CLK's falling edge, and a chain of gates delays
+both phases behind CLK, so phase 1 ends 3.6 ns (ff_cold) to 7.0 ns (ss_hot)
+after the strobe. The adder therefore sees u a little early; that error enters
+ahead of the quantizer and the loop shapes it. The logic clock is CLK delayed
+by the same chain. On its falling edge, past the slowest decision, the
+scrambler registers the latched thermometer code, so the element selects
+change once a clock and settle before phase 2. In phase 2 each unit cap's
+bottom plate is driven to VREFP or VREFN by its select bit while int1
+integrates the difference.
 
     x1(n+1) = x1(n) + 0.5 (u(n) - d(n))
     x2(n+1) = x2(n) + 2 x1(n)
@@ -91,13 +95,16 @@ has a read port for the estimates.
      - Description
    * - clk, rst_n
      - in
-     - logic clock, one rising edge a conversion; asynchronous reset
+     - logic clock, CLK delayed by the clock generator; the scrambler
+       registers therm on its falling edge and the calibration runs on its
+       rising edge; asynchronous reset
    * - therm[7:0]
      - in
      - comparator thermometer code of the conversion
    * - sel[7:0]
      - out
-     - element selects, the scrambled thermometer code (combinational)
+     - element selects, the scrambled thermometer code, changing once a
+       clock just after clk falls
    * - code[3:0], dout[15:0]
      - out
      - CODE and DOUT
@@ -132,12 +139,14 @@ Blocks
        StrongARM and an SR latch
    * - clockgen
      - non-overlapping phases, early phases, comparator strobe and logic clock
-       from CLK
+       from CLK; six long-channel inverters delay the phases and the logic
+       clock behind the strobe
    * - bias
      - 10 uA copies for each integrator and VCMI (about 0.25 V)
    * - scrambler
-     - 31-bit LFSR advanced 12 steps a clock driving a three-stage butterfly,
-       run in the loop through d_cosim
+     - 31-bit LFSR advanced 12 steps a clock driving a three-stage butterfly
+       from the thermometer code registered on the logic clock's falling
+       edge, run in the loop through d_cosim
    * - dac_cal
      - the scrambler, the Walsh-domain correlators, the block solver and the
        correction (``rtl/dac_cal.sv``), placed and routed by the kit's
@@ -287,13 +296,17 @@ transistor error in the table below.
      - 0.67
      - 1.90
 
-Every corner converts every input. The off-grid input is held at tt and
-ss_cold only, to keep CI's time. The slow corners had locked at code -4 for
--0.5 FS in earlier runs, because d_cosim lost scrambler output events when the
-eight thermometer lines fell together. The thermometer-to-select path that
-allows it is still combinational, so it can come back, and the fix that
-registers the code is described in the failure notes and is not in the
-circuit yet.
+In the CI run every corner converted every input, and so did a late start at
+ff_cold with 0 FS, in which CLK starts and RST_N is released 50 ns after a
+100 ns supply ramp (row ``mod_late_start``). The off-grid input is held at
+tt and ss_cold only, to keep CI's time. In every phase 2 after start-up the
+bench compares the count of selected elements with the thermometer count and
+fails on any difference, and it fails on any SEL edge while p2 is high. It
+prints how long SEL settled before p2 rose as select_lead_ns. The scrambler runs in the loop with a
+clock-to-select delay of 3.0 ns at the slow corners, 1.9 ns at tt and 1.15 ns
+at ff_cold, plus 0.2 ns in the bridges. At the slow corners that places SEL
+5 ns after a decision taken 1.5 ns after the strobe, and the other corners
+scale it by the routed logic's fast-to-slow ratio.
 
 Power is the mean power delivered into the IP over the decoded window at
 VDDA, VREFP, VREFN, VCM and IBIAS, each pin's reading turned into power with
@@ -477,8 +490,10 @@ Logic implementation (flow)
 ``dac_cal`` goes through the kit's stock OpenROAD flow (``flow/``,
 ``benches/flow.py``) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty of sg13g2_stdcell, and is timed at each corner alone with a 5 %
-derate. The decision-to-select path is the combinational path from therm to
-sel, with the comparator's 1.5 ns decision before it.
+derate. The decision-to-select figure is the logic clock's fall after the
+decision (3.3 ns after the strobe at the latest corner, less the comparator's
+1.5 ns) plus the routed path from clk's falling edge to sel, clock tree
+included.
 
 .. list-table::
    :header-rows: 1

@@ -155,18 +155,12 @@ says otherwise.
        thermometer read zero, so the DAC matched the input and x2 ran
        into its rail. During the supply ramp OTA1's pair was also cut off
        for about six clocks.
-     - The scrambler will register the thermometer code on a logic clock after
-       the decision, and RST_N will hold the summing nodes at VCMI and short
-       each integrator's outputs. Both were built and converted in partial
-       runs, but no whole run finished, so neither is in the circuit yet
-       (see the failure notes on the scrambler path and the early strobe).
-       In the CI run of 2026-12-20 the slow corners converted -0.5 FS
-       without a lock, but the combinational path that can lose events is
-       still in the loop. A second build, with the phases delayed behind
-       the strobe, converted whole at ss_cold, ff_cold and tt, but took half
-       as much CPU a clock again, which CI's time cannot hold.
-     - Pending rows ``mod_function``, ``integrator_reset`` and
-       ``scrambler_timing``.
+     - The scrambler registers the thermometer code on the falling edge of
+       the logic clock, which a gate chain places after the slowest
+       decision, so SEL changes once a clock. The summing-node hold and
+       output shorts in reset are not in the circuit.
+     - ``mod_dc``, which fails a phase 2 with a selected count unequal to
+       the thermometer's; pending row ``integrator_reset``.
    * - C2
      - serious
      - -0.5, 0 and +0.5 FS are exact DAC levels, so a loop with both
@@ -179,10 +173,11 @@ says otherwise.
      - The scrambler path was an ideal 2 ns delay against the 5 ns the
        specification allows, and at ss_cold SEL settled only 2 ns before
        p2 rose.
-     - The logic bridge now switches at the logic supply's thresholds. The
-       5 ns path, the earlier strobe and the select latch in each DAC slice
-       wait for the C1 fix.
-     - Pending row ``scrambler_timing``.
+     - The phases follow the strobe by a gate chain, so SEL arrives within
+       5 ns of the latest decision and still settles before p2 at every
+       corner. No select latch is used, because SEL changes once a clock.
+     - ``mod_dc``, which fails a SEL edge while p2 is high and prints the
+       lead of SEL over p2.
    * - C4
      - serious
      - The noise estimate read 1.5 to 2.5 times high, because the held
@@ -261,16 +256,22 @@ says otherwise.
        ``test_loopgain`` has a case for the differential and common-mode
        combination.
      - pytest in CI.
+   * - C11
+     - serious
+     - At ff_cold, with CLK and RST_N starting after the supply ramp, d_cosim
+       lost select events and the loop locked at code +4; mod_dc never
+       compared SEL with the thermometer.
+     - Registered select path (C1); mod_dc checks every phase 2.
+     - ``mod_dc`` (``mod_late_start``).
    * - P1
      - serious
      - With SEL latched at the end of p1 the slack was 2 ns at tt, and a
        strobe delay of rppd and cap_cmim runs about 1.21 times longer at
        the slow corners, so SEL would arrive after the latch had closed.
-     - Not in yet: the strobe is to be set by its latest corner with the
-       select latch closing at the end of p1. The clock generator alone gave
-       a strobe at 10.1 ns (tt), 18.6 ns (ss_cold) and 5.8 ns (ff_cold) and
-       about 3 ns of slack at ss_cold.
-     - Pending row ``scrambler_timing``.
+     - The strobe stays on CLK's falling edge and a chain of gates delays the
+       phases and the logic clock behind it, so the delay tracks the
+       comparators over the corners. No select latch is used.
+     - ``mod_dc`` (see C3).
    * - P2
      - serious
      - The bootstrapped line is vin + 0.735 VDDA (1.87 V at ff_cold, 1.69 V

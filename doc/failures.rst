@@ -464,6 +464,39 @@ and ff_cold: the 30 open-loop clocks before the held point leave the output
 common mode 6.4 to 9.5 mV from VCM in phase 1 against the bench's 5 mV. The cause is
 not traced.
 
+Scrambler path: the loop locked at ff_cold after a late start
+--------------------------------------------------------------
+With CLK starting and RST_N released 50 ns after a 100 ns supply ramp, stiff
+references and a 0.2 ns step limit, the whole loop at ff_cold with 0 FS locked
+from its third conversion. Every code read +4, SEL held three elements while
+the thermometer held eight, x1 sat at its rail, and 158 of 160 phase-2 checks
+found the selected count unequal to the thermometer count (run of 2026-12-21
+on the schematic). The thermometer-to-select path was still combinational
+through d_cosim, so the eight lines rising within its delay lost output
+events, and an edge once lost stays lost until the select word changes again,
+which an all-ones code never does. mod_dc did not compare the two counts, and
+whether an event is lost depends on the run's time steps, so the CI runs at
+ff_cold happened to convert.
+
+The same start with the 2 ns step limit of the other runs locked the same
+way (52 of 54 checks, until it stopped at 2.85 us with "timestep too small"),
+so the late start in mod_dc keeps that limit. With the 0.2 ns limit the whole
+run took over 3100 s of CPU, about half as much again as the others. mod_dc now fails any phase 2 after start-up whose selected count
+differs from the thermometer count, or in which SEL moves, and the late start
+runs beside the other inputs at ff_cold. The fix registers the thermometer code and steps
+the LFSR on the falling edge of the logic clock, so SEL changes once a clock
+from a single input event of d_cosim. The logic clock is CLK delayed by a
+chain of six long-channel inverters, and the same chain delays both edges of
+the phase requests, so phase 1 ends that much later after the strobe while p2
+keeps its length. The chain tracks the comparators over the corners, because
+both are gates. In 14-clock runs of the schematic at +0.3 FS the logic clock
+fell 1.4 ns (ff_cold) to 3.2 ns (ss_hot) after the strobe, against decisions
+within 0.5 and 1.1 ns of it, and p1 ended 3.6 to 7.0 ns after it. Over six of those
+clocks the circuit took 391 accepted timepoints a clock at ss_cold against 343
+before the change, and 410 against 352 at ff_cold. No select latch was added
+to the DAC slices, because SEL now changes only once a clock and the bench
+checks that it never moves in p2.
+
 Whole modulator: a looser step control stops at the clock generator
 -------------------------------------------------------------------
 With XSPICE devices in the deck ngspice runs at trtol 1, and ``set xtrtol``

@@ -36,15 +36,21 @@ set_load 0.01 [all_outputs]
 set_load 0.05 $sel
 set_max_fanout 8 [current_design]
 
-# Decision to select. The comparators are strobed on the falling edge of clk and decide
-# within 1.5 ns at the slow corner. SEL must then be at the DAC slices 5 ns later, so the
-# output budget on sel leaves exactly that much for the combinational therm to sel path.
-set strobe [expr {$clk_period / 2.0}]
+# Decision to select. clk is the bench clock delayed by the clock generator, so its fall
+# comes a register offset after the comparator strobe, 3.3 ns at the latest corner (ss_hot),
+# and the comparators decide within 1.5 ns of the strobe at the slow corner. The scrambler
+# holds therm on clk's fall, and SEL must reach the DAC slices 5 ns after the decision, which
+# leaves 3.2 ns from the falling edge to sel. Both ports are timed against the rising edge,
+# which dac_cal's code register shares with therm; the earliest change of therm is the next
+# strobe.
+set register_offset 3.3
 set decision 1.5
 set select_budget 5.0
-set_input_delay -clock clk -clock_fall -max $decision $therm
-set_input_delay -clock clk -clock_fall -min 0.0 $therm
-set_output_delay -clock clk -max [expr {$clk_period - $strobe - $decision - $select_budget}] $sel
+set fall [expr {$clk_period / 2.0}]
+set select_after_fall [expr {$select_budget - ($register_offset - $decision)}]
+set_input_delay -clock clk -max [expr {$fall - ($register_offset - $decision)}] $therm
+set_input_delay -clock clk -min [expr {$fall - $register_offset}] $therm
+set_output_delay -clock clk -max [expr {$fall - $select_after_fall}] $sel
 set_output_delay -clock clk -min 0.0 $sel
 
 # Reset is asynchronous to clk. Its release keeps a bound of half a period to every

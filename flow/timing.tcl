@@ -27,11 +27,10 @@ report_parasitic_annotation -report_unannotated > $reports/parasitics_$corner.rp
 report_checks -path_delay max -group_path_count 10 -format full -digits 4 > $reports/setup_$corner.rpt
 report_checks -path_delay min -group_path_count 10 -format full -digits 4 > $reports/hold_$corner.rpt
 
-# decision to select, every select output
-set therm [get_ports {therm[*]}]
+# falling edge to select, every select output
 set sel [get_ports {sel[*]}]
-report_checks -path_delay max -from $therm -to $sel -group_path_count 64 -endpoint_path_count 8 \
-    -format full -digits 4 > $reports/scrambler_$corner.rpt
+report_checks -path_delay max -fall_from [get_clocks clk] -to $sel -group_path_count 64 \
+    -endpoint_path_count 8 -format full -digits 4 > $reports/scrambler_$corner.rpt
 
 # size
 set block [ord::get_db_block]

@@ -6,6 +6,7 @@ module model_tb #(
 );
 
     logic              clk = 1'b0;
+    logic              logic_clk = 1'b1;
     logic              rst_n = 1'b0;
     logic [7:0]        therm;
     logic [7:0]        sel;
@@ -19,10 +20,18 @@ module model_tb #(
     firsigma_model loop (.clk(clk), .rst_n(rst_n), .sel(sel), .therm(therm));
 
     dac_cal #(.BLOCK_LOG2(BLOCK_LOG2)) calibration (
-        .clk(clk), .rst_n(rst_n), .therm(therm), .sel(sel), .code(code), .dout(dout),
+        .clk(logic_clk), .rst_n(rst_n), .therm(therm), .sel(sel), .code(code), .dout(dout),
         .est_index(est_index), .est_value(est_value), .est_update(est_update), .est_skip(est_skip));
 
+    // The model strobes on its rising edge and runs phase 2 on its falling edge. The logic
+    // clock lags it by a quarter period, inverted, so the scrambler holds each decision
+    // before phase 2 and dac_cal's rising edge comes after it.
     always #25 clk = ~clk;
+
+    initial begin
+        #12.5;
+        forever #25 logic_clk = ~logic_clk;
+    end
 
     longint clocks, record_from, clock;
     int     record, estimates;
@@ -56,7 +65,7 @@ module model_tb #(
         #5 rst_n = 1'b1;
 
         for (clock = 0; clock < clocks; clock++) begin
-            @(posedge clk);
+            @(posedge logic_clk);
             #1;
             if (record != 0 && clock >= record_from)
                 $fwrite(record, "%0d %0d %0d\n", clock, code, dout);

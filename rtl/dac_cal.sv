@@ -58,7 +58,8 @@ module dac_cal #(
     endfunction
 
     // input registers
-    // code, sel_held: the conversion sampled at the last edge; code_prev: the one before
+    // code, sel_held: the conversion sampled at the last rising edge, whose sel the scrambler
+    // registered at the falling edge before it; code_prev: the one before
     logic [3:0] code_prev;
     logic [7:0] sel_held;
     logic [3:0] code_now;
@@ -318,9 +319,9 @@ module dac_cal #(
         correction = 13'((correction_full + CW'(64)) >>> 7);
     end
 
-    // CODE and DOUT are registered at the edge that samples the conversion, one edge after
-    // its strobe. The correction needs only the two conversions before, so DOUT adds no
-    // latency to CODE.
+    // CODE and DOUT are registered at the rising edge that follows the conversion's decision,
+    // half a clock after the scrambler holds the same code. The correction needs only the two
+    // conversions before, so DOUT adds no latency to CODE.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             code       <= 4'd4;

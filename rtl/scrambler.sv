@@ -1,9 +1,10 @@
 // DAC element scrambler. A 31-bit LFSR advances twelve steps each clock, so
 // its low twelve bits are fresh every cycle, and they steer a three-stage
 // butterfly of swap cells that maps the quantizer's thermometer code onto the
-// eight DAC elements. The control bits are registered on the rising edge of
-// clk, a phase ahead of the comparator decision, so therm to sel is the only
-// path that must fit in the time after the decision.
+// eight DAC elements. The thermometer code and the LFSR are both registered on
+// the falling edge of clk, which comes after the decision, so sel changes once a
+// clock, right after that edge, and never follows therm directly. Reset holds a
+// mid-scale code, four elements.
 `timescale 1ns / 1ps
 
 module scrambler #(
@@ -17,6 +18,7 @@ module scrambler #(
 
     logic [30:0] lfsr;
     logic [11:0] swap;
+    logic [7:0]  therm_held;
 
     // x^31 + x^28 + 1, twelve steps a clock
     function automatic logic [30:0] lfsr_next(input logic [30:0] state);
@@ -27,11 +29,14 @@ module scrambler #(
         return s;
     endfunction
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            lfsr <= LFSR_SEED;
-        else
-            lfsr <= lfsr_next(lfsr);
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
+            lfsr       <= LFSR_SEED;
+            therm_held <= 8'h0F;
+        end else begin
+            lfsr       <= lfsr_next(lfsr);
+            therm_held <= therm;
+        end
 
     assign swap = lfsr[11:0];
 
@@ -40,8 +45,8 @@ module scrambler #(
 
     always_comb begin
         for (int i = 0; i < 4; i++) begin
-            stage_a[i]     = swap[i] ? therm[i + 4] : therm[i];
-            stage_a[i + 4] = swap[i] ? therm[i]     : therm[i + 4];
+            stage_a[i]     = swap[i] ? therm_held[i + 4] : therm_held[i];
+            stage_a[i + 4] = swap[i] ? therm_held[i]     : therm_held[i + 4];
         end
         for (int half = 0; half < 2; half++)
             for (int j = 0; j < 2; j++) begin

@@ -165,3 +165,50 @@ def test_select_mismatches_rejects_missing_lines_and_garbled_traces():
     garbled[2][10] = np.nan
     with pytest.raises(DecodeError):
         decode.select_mismatches(time, phase2, selects, garbled, 0.6, 0.0)
+
+
+def test_edges_within_finds_a_line_that_moves_inside_the_pulse_only():
+    time = np.linspace(0.0, 100e-9, 1001)
+    clock = np.where((time > 20e-9) & (time < 40e-9), 1.2, 0.0)
+    before = np.where(time > 10e-9, 1.2, 0.0)           # settles before the pulse
+    inside = np.where(time > 30e-9, 1.2, 0.0)           # moves in the pulse
+    after = np.where(time > 60e-9, 0.0, 1.2)            # falls after it
+    found = decode.edges_within(time, clock, [before, inside, after], 0.6, 0.0)
+    assert found == pytest.approx([30.05e-9], abs=0.1e-9)
+    assert decode.edges_within(time, clock, [before, after], 0.6, 0.0) == []
+    assert decode.edges_within(time, clock, [inside], 0.6, 25e-9) == []
+
+
+def test_edges_within_rejects_no_lines_and_a_garbled_line():
+    time = np.linspace(0.0, 100e-9, 101)
+    clock = np.where(time > 50e-9, 1.2, 0.0)
+    with pytest.raises(DecodeError):
+        decode.edges_within(time, clock, [], 0.6, 0.0)
+    line = np.zeros(100)
+    with pytest.raises(DecodeError):
+        decode.edges_within(time, clock, [line], 0.6, 0.0)
+
+
+def test_select_lead_takes_the_latest_edge_before_each_pulse():
+    time = np.linspace(0.0, 200e-9, 2001)
+    clock = np.where((time % 50e-9 > 30e-9) & (time % 50e-9 < 45e-9), 1.2, 0.0)
+    # one line moves 4 ns before the second pulse, the other 1 ns before the third
+    early = np.where(time > 76e-9, 1.2, 0.0)
+    late = np.where(time > 129e-9, 1.2, 0.0)
+    lead = decode.select_lead(time, clock, [early, late], 0.6, 0.0, 10e-9)
+    assert lead == pytest.approx(1e-9, abs=0.1e-9)
+    assert decode.select_lead(time, clock, [early, late], 0.6, 100e-9, 10e-9) == pytest.approx(1e-9, abs=0.1e-9)
+    assert decode.select_lead(time, clock, [early], 0.6, 0.0, 10e-9) == pytest.approx(4e-9, abs=0.1e-9)
+    # an edge inside the pulse is not a lead
+    inside = np.where(time > 35e-9, 1.2, 0.0)
+    assert decode.select_lead(time, clock, [inside], 0.6, 0.0, 10e-9) == pytest.approx(10e-9)
+
+
+def test_select_lead_rejects_no_pulse_and_garbled_lines():
+    time = np.linspace(0.0, 100e-9, 101)
+    clock = np.zeros(101)
+    line = np.zeros(101)
+    with pytest.raises(DecodeError):
+        decode.select_lead(time, clock, [line], 0.6, 0.0, 10e-9)
+    with pytest.raises(DecodeError):
+        decode.select_lead(time, clock, [line[:50]], 0.6, 0.0, 10e-9)

@@ -3,11 +3,10 @@ from pathlib import Path
 import pytest
 
 from firsigma.flowreport import (FlowReportError, antenna_violations, drc_violations,
-                                 longest_port_path, named_figures, route_violations, timing_paths,
-                                 unannotated_drivers, worst_slack)
+                                 longest_clocked_path, named_figures, route_violations, sdc_values,
+                                 timing_paths, unannotated_drivers, worst_slack)
 
 CASES = Path(__file__).resolve().parent / "cases"
-THERM = r"therm\[\d\]"
 SEL = r"sel\[\d\]"
 
 
@@ -49,21 +48,51 @@ def test_a_report_of_the_other_check_is_refused():
         worst_slack(case("flow_setup.rpt"), "min")
 
 
-def test_scrambler_path_counts_from_the_decision_not_the_clock_edge():
+def test_scrambler_path_counts_from_the_falling_edge_with_the_clock_latency():
     text = case("flow_scrambler.rpt")
     for report in (text, reversed_paths(text)):
-        longest = longest_port_path(report, THERM, SEL)
-        assert longest.delay == pytest.approx(1.3434, abs=1e-6)
-        assert (longest.startpoint, longest.endpoint) == ("therm[7]", "sel[2]")
-    delays = sorted(path.delay for path in timing_paths(text))
-    assert delays == pytest.approx([0.9050, 1.2110, 1.3434], abs=1e-6)
+        longest = longest_clocked_path(report, "clk", "fall", SEL)
+        assert longest.after_edge("clk", "fall") == pytest.approx(2.7808, abs=1e-6)
+        assert (longest.startpoint, longest.endpoint) == ("scrambler.lfsr[1]$_DFF_NN1_", "sel[7]")
+    delays = sorted(path.after_edge("clk", "fall") for path in timing_paths(text))
+    assert delays == pytest.approx([2.6669, 2.7017, 2.7808], abs=1e-6)
 
 
-def test_scrambler_path_refuses_other_endpoints():
+def test_a_falling_edge_reads_the_same_without_the_inverted_clock_name():
+    text = case("flow_scrambler.rpt").replace("clock clk' (rise edge)", "clock clk (fall edge)")
+    assert longest_clocked_path(text, "clk", "fall", SEL).after_edge("clk", "fall") == pytest.approx(2.7808)
+
+
+def test_scrambler_path_refuses_the_other_edge_ports_and_endpoints():
+    text = case("flow_scrambler.rpt")
     with pytest.raises(FlowReportError):
-        longest_port_path(case("flow_setup.rpt"), THERM, SEL)
+        longest_clocked_path(text, "clk", "rise", SEL)
     with pytest.raises(FlowReportError):
-        longest_port_path(case("flow_hold.rpt"), r".*", r".*")
+        longest_clocked_path(text.replace("clock clk' (rise edge)", "clock clk (rise edge)"), "clk", "fall", SEL)
+    with pytest.raises(FlowReportError):
+        longest_clocked_path(text, "clk", "fall", r"dout\[\d+\]")
+    with pytest.raises(FlowReportError):
+        longest_clocked_path(case("flow_hold.rpt"), "clk", "fall", r".*")
+    ports = "".join("Startpoint: " + block for block in case("flow_setup.rpt").split("Startpoint: ")[1:4])
+    with pytest.raises(FlowReportError):
+        longest_clocked_path(ports, "clk", "fall", SEL)
+
+
+def test_garbled_scrambler_reports_fail():
+    text = case("flow_scrambler.rpt")
+    for report in ("", "No paths found.\n", text[:text.rindex("slack (MET)")],
+                   text.replace("  25.0000   25.0000   clock clk' (rise edge)\n", "")):
+        with pytest.raises(FlowReportError):
+            longest_clocked_path(report, "clk", "fall", SEL)
+
+
+def test_sdc_values_known_answer_and_refusals():
+    sdc = "# offsets\nset register_offset 3.3\nset decision 1.5\nset fall [expr {$clk_period / 2.0}]\n"
+    assert sdc_values(sdc, ["register_offset", "decision"]) == {"register_offset": 3.3, "decision": 1.5}
+    with pytest.raises(FlowReportError):
+        sdc_values(sdc.replace("set decision 1.5", "set decision fast"), ["decision"])
+    with pytest.raises(FlowReportError):
+        sdc_values("set decision 1.5\nset decision 1.0\n", ["decision"])
 
 
 def test_missing_or_garbled_timing_reports_fail():

@@ -4,6 +4,7 @@ module dac_cal_model_tb;
     parameter int BLOCK_LOG2 = 16;
 
     logic               clk = 1'b0;
+    logic               logic_clk = 1'b1;
     logic               rst_n;
     logic [7:0]         therm;
     logic [7:0]         sel;
@@ -16,11 +17,18 @@ module dac_cal_model_tb;
     firsigma_model loop (.clk(clk), .rst_n(rst_n), .sel(sel), .therm(therm));
 
     dac_cal #(.BLOCK_LOG2(BLOCK_LOG2)) dut (
-        .clk(clk), .rst_n(rst_n), .therm(therm), .sel(sel), .code(code), .dout(dout),
+        .clk(logic_clk), .rst_n(rst_n), .therm(therm), .sel(sel), .code(code), .dout(dout),
         .est_index(est_index), .est_value(est_value), .est_update(est_update), .est_skip(est_skip)
     );
 
+    // model clock: strobe on the rise, phase 2 on the fall; the logic clock a quarter period
+    // behind it, inverted, as in model_tb
     always #25 clk = ~clk;
+
+    initial begin
+        #12.5;
+        forever #25 logic_clk = ~logic_clk;
+    end
 
     integer record;
     string  record_path;
@@ -28,6 +36,30 @@ module dac_cal_model_tb;
     integer settle_clocks, record_clocks;
     longint clock = 0;
     logic [7:0] therm_sampled, sel_sampled;
+
+    // sel may change only at a falling edge of the logic clock, once, to the count held there
+    realtime    last_fall = -1.0, last_change = -1.0;
+    logic [7:0] therm_at_fall;
+    integer     select_changes = 0, select_errors = 0;
+
+    function automatic integer ones(input logic [7:0] word);
+        ones = 0;
+        for (int i = 0; i < 8; i++) ones += word[i];
+    endfunction
+
+    always @(negedge logic_clk) begin
+        last_fall = $realtime;
+        therm_at_fall = therm;
+        select_changes = 0;
+        #1 if (rst_n === 1'b1 && ones(sel) != ones(therm_at_fall)) select_errors++;
+    end
+
+    always @(sel)
+        if (rst_n === 1'b1 && $realtime != last_change) begin
+            last_change = $realtime;
+            select_changes++;
+            if ($realtime != last_fall || select_changes > 1) select_errors++;
+        end
 
     task automatic write_estimates;
         for (int i = 0; i < 8; i++) begin
@@ -37,7 +69,7 @@ module dac_cal_model_tb;
     endtask
 
     // one line a clock: the conversion sampled at this edge and the outputs it gave
-    always @(posedge clk) begin
+    always @(posedge logic_clk) begin
         therm_sampled = therm;
         sel_sampled = sel;
         #1;
@@ -66,25 +98,27 @@ module dac_cal_model_tb;
         amplitude_fs = loop.amplitude_fs;
 
         // Block one ends at the 2^BLOCK_LOG2-th edge after reset. The input parks at +FS
-        // there, inside the solve, so that block two holds no transition.
-        repeat (1 << BLOCK_LOG2) @(posedge clk);
-        #2;
+        // there, inside the solve, so that block two holds no transition. The model's input
+        // changes just after its own strobe.
+        repeat (1 << BLOCK_LOG2) @(posedge logic_clk);
+        @(posedge clk) #2;
         loop.vin_fs = 1.0;
         loop.amplitude_fs = 0.0;
-        do @(posedge clk); while (!est_update);
+        do @(posedge logic_clk); while (!est_update);
 
         // the sine again once block two is over, then the record
-        do @(posedge clk); while (!(est_update || est_skip));
-        #2;
+        do @(posedge logic_clk); while (!(est_update || est_skip));
+        @(posedge clk) #2;
         loop.vin_fs = 0.0;
         loop.amplitude_fs = amplitude_fs;
-        repeat (settle_clocks) @(posedge clk);
+        repeat (settle_clocks) @(posedge logic_clk);
         #2 $fwrite(record, "# record\n");
-        repeat (record_clocks) @(posedge clk);
+        repeat (record_clocks) @(posedge logic_clk);
         #2;
         $fclose(record);
         record = 0;
         $display("clocks = %0d", clock);
+        $display("select_errors = %0d", select_errors);
         $finish;
     end
 endmodule

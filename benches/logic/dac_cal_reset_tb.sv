@@ -50,10 +50,11 @@ module dac_cal_reset_tb;
 
     always @(posedge clk) if (est_update) updates++;
 
-    // a new thermometer code after each falling clock edge, stepping through every level
+    // a new thermometer code 5 ns before each falling clock edge, stepping through every level
     integer level = 4;
-    always @(negedge clk) begin
+    always @(posedge clk) begin
+        #20;
         level = (level + 5) % 9;
-        therm <= 8'((9'h1 << level) - 1);
+        therm = 8'((9'h1 << level) - 1);
     end
 endmodule

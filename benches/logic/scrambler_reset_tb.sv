@@ -25,17 +25,19 @@ module scrambler_reset_tb;
             if ($isunknown(sel)) unknown++;
             checks++;
         end
-        therm = 8'hFF;
-        #1 if ($isunknown(sel)) unknown++;
+        // a full code, held by the next falling edge
+        @(posedge clk) #21 therm = 8'hFF;
+        @(negedge clk) #1 if ($isunknown(sel)) unknown++;
         $display("reset_checks = %0d", checks + 1);
         $display("unknown = %0d", unknown);
         $finish;
     end
 
-    // a new thermometer code after each falling clock edge, as from the quantizer
+    // a new thermometer code 5 ns before each falling clock edge, as from the quantizer
     integer level = 4;
-    always @(negedge clk) begin
+    always @(posedge clk) begin
+        #20;
         level = (level + 3) % 9;
-        therm <= 8'((9'h1 << level) - 1);
+        therm = 8'((9'h1 << level) - 1);
     end
 endmodule

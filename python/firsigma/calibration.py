@@ -152,8 +152,8 @@ def simulate_loop(u, errors, seed=LFSR_SEED):
     for k, sample in enumerate(u):
         y = sample + A1 * x1 + A2 * x2
         code = int(np.count_nonzero(y > THRESHOLDS))
+        scrambler.fall((1 << code) - 1)
         word = int(table[scrambler.state & 0xFFF, code])
-        scrambler.clock()
         dac = code - ELEMENTS / 2 + weights[word]
         x1, x2 = x1 + K1 * (sample - dac), x2 + K2 * x1
         codes[k], words[k] = code, word

@@ -164,3 +164,49 @@ def select_mismatches(time, phase2, selects, thermometer, threshold, after_s):
         if np.any(selected != wanted):
             failing.append(start)
     return checked, failing
+
+
+def edges_within(time, clock, lines, threshold, after_s):
+    """Times where any line crosses threshold while clock is high, in pulses that start after after_s."""
+    time, levels = _check_trace(time, *lines)
+    if not levels:
+        raise DecodeError("no lines to watch")
+    pulses = [(start, stop) for start, stop in high_intervals(time, clock, threshold) if start >= after_s]
+    found = []
+    for level in levels:
+        above = level > threshold
+        index = np.nonzero(above[:-1] != above[1:])[0]
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = level[index], level[index + 1]
+        crossings = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+        for crossing in crossings:
+            if any(start < crossing < stop for start, stop in pulses):
+                found.append(float(crossing))
+    return sorted(found)
+
+
+def select_lead(time, clock, lines, threshold, after_s, window_s):
+    """Shortest time from the last crossing of any line to the rise of clock, over the pulses
+    that start after after_s, looking back window_s before each rise.
+
+    A pulse with no crossing in its window leads by the whole window.
+    """
+    time, levels = _check_trace(time, *lines)
+    if not levels:
+        raise DecodeError("no lines to watch")
+    crossings = []
+    for level in levels:
+        above = level > threshold
+        index = np.nonzero(above[:-1] != above[1:])[0]
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = level[index], level[index + 1]
+        crossings.extend(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+    crossings = np.array(sorted(crossings))
+    starts = [start for start, _ in high_intervals(time, clock, threshold) if start >= after_s]
+    if not starts:
+        raise DecodeError("no pulse after start-up")
+    leads = []
+    for start in starts:
+        before = crossings[(crossings <= start) & (crossings > start - window_s)]
+        leads.append(start - before[-1] if len(before) else window_s)
+    return float(min(leads))

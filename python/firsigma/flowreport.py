@@ -15,13 +15,24 @@ class TimingPath:
     slack: float
     arrival: float
     launch: float | None
+    clock: str | None = None
+    clock_edge: str | None = None
+    clock_time: float | None = None
 
-    @property
-    def delay(self) -> float:
-        """Data arrival less the time at which the path enters at its input port."""
-        if self.launch is None:
-            raise FlowReportError(f"path {self.startpoint} to {self.endpoint} has no input external delay")
-        return self.arrival - self.launch
+    def after_edge(self, clock: str, edge: str) -> float:
+        """Data arrival less the time of the clock edge that launched the path in a register.
+
+        The difference holds the propagated clock latency to the register.
+        """
+        where = f"path {self.startpoint} to {self.endpoint}"
+        if self.launch is not None:
+            raise FlowReportError(f"{where} starts at an input port, not a register")
+        if self.clock_time is None:
+            raise FlowReportError(f"{where} has no launching clock edge")
+        if (self.clock, self.clock_edge) != (clock, edge):
+            raise FlowReportError(f"{where} is launched by the {self.clock_edge} edge of {self.clock}, "
+                                  f"not the {edge} edge of {clock}")
+        return self.arrival - self.clock_time
 
 
 NUMBER = r"-?\d+(?:\.\d+)?"
@@ -29,6 +40,9 @@ SLACK_LINE = re.compile(rf"^\s*({NUMBER})\s+slack \((MET|VIOLATED)\)\s*$")
 ARRIVAL_LINE = re.compile(rf"^\s*({NUMBER})\s+data arrival time\s*$")
 LAUNCH_LINE = re.compile(rf"^\s*{NUMBER}\s+({NUMBER})\s+[\^v]?\s*input external delay\s*$")
 NAMED_LINE = re.compile(r"^(Startpoint|Endpoint|Path Type): (\S+)")
+# A clock that reaches the register through an inversion is named with a prime, so clk'
+# rising is clk falling.
+CLOCK_LINE = re.compile(rf"^\s*{NUMBER}\s+({NUMBER})\s+clock (\S+?)('?) \((rise|fall) edge\)\s*$")
 
 
 def timing_paths(text: str) -> list:
@@ -44,7 +58,7 @@ def timing_paths(text: str) -> list:
         raise FlowReportError("text ahead of the first path: " + blocks[0].strip().splitlines()[0])
     paths = []
     for block in blocks[1:]:
-        named, slack, arrival, launch = {}, None, None, None
+        named, slack, arrival, launch, clock = {}, None, None, None, None
         for line in block.splitlines():
             if match := NAMED_LINE.match(line):
                 named[match.group(1)] = match.group(2)
@@ -56,6 +70,11 @@ def timing_paths(text: str) -> list:
                     raise FlowReportError(f"slack {slack} is marked {match.group(2)}")
             elif arrival is None and (match := ARRIVAL_LINE.match(line)):
                 arrival = float(match.group(1))
+            elif arrival is None and clock is None and (match := CLOCK_LINE.match(line)):
+                edge = match.group(4)
+                if match.group(3):
+                    edge = "fall" if edge == "rise" else "rise"
+                clock = (match.group(2), edge, float(match.group(1)))
             elif launch is None and (match := LAUNCH_LINE.match(line)):
                 launch = float(match.group(1))
         missing = [name for name in ("Startpoint", "Endpoint", "Path Type") if name not in named]
@@ -64,7 +83,7 @@ def timing_paths(text: str) -> list:
                                         if value is None])
             raise FlowReportError(f"a path without its {what}")
         paths.append(TimingPath(named["Startpoint"], named["Endpoint"], named["Path Type"],
-                                slack, arrival, launch))
+                                slack, arrival, launch, *(clock or (None, None, None))))
     if not paths:
         raise FlowReportError("the timing report holds no path")
     return paths
@@ -79,15 +98,33 @@ def worst_slack(text: str, path_type: str) -> TimingPath:
     return min(paths, key=lambda path: path.slack)
 
 
-def longest_port_path(text: str, sources: str, sinks: str) -> TimingPath:
-    """The longest path from an input port matching sources to an output port matching sinks."""
+def longest_clocked_path(text: str, clock: str, edge: str, sinks: str) -> TimingPath:
+    """The longest path from a register launched by one edge of clock to an output port matching sinks."""
     paths = timing_paths(text)
     for path in paths:
         if path.path_type != "max":
-            raise FlowReportError("the port paths must be a max report")
-        if not re.fullmatch(sources, path.startpoint) or not re.fullmatch(sinks, path.endpoint):
-            raise FlowReportError(f"path {path.startpoint} to {path.endpoint} is not between the ports")
-    return max(paths, key=lambda path: path.delay)
+            raise FlowReportError("the register paths must be a max report")
+        if not re.fullmatch(sinks, path.endpoint):
+            raise FlowReportError(f"path {path.startpoint} to {path.endpoint} does not end at the ports")
+    return max(paths, key=lambda path: path.after_edge(clock, edge))
+
+
+SDC_VALUE = re.compile(rf"^set (\w+) ({NUMBER})\s*$")
+
+
+def sdc_values(text: str, names) -> dict:
+    """Numbers set in a constraint file by 'set name number', each name set exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = SDC_VALUE.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise FlowReportError(f"{match.group(1)} is set twice")
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FlowReportError("not set: " + ", ".join(missing))
+    return found
 
 
 DRC_DETAIL = re.compile(r"^\s+(srcs:|bbox|congestion)")

@@ -10,6 +10,7 @@ LFSR_SEED = 0x2A5F0C3B
 LFSR_BITS = 31
 STEPS_PER_CLOCK = 12
 ELEMENTS = 8
+RESET_THERM = 0x0F                 # four elements, mid scale
 
 
 def lfsr_step(state: int) -> int:
@@ -46,13 +47,25 @@ def butterfly(therm: int, control: int) -> int:
 
 
 class Scrambler:
-    """Cycle model: sel follows therm at once, the LFSR moves on each clock."""
+    """Cycle model of the registers.
+
+    Each falling clock edge out of reset holds the thermometer word and moves
+    the LFSR on, and sel is the butterfly of the two, so sel changes only at
+    that edge. Reset holds the mid-scale word and the seed.
+    """
 
     def __init__(self, seed: int = LFSR_SEED):
-        self.state = seed
+        self.seed = seed
+        self.reset()
 
-    def select(self, therm: int) -> int:
-        return butterfly(therm, self.state & 0xFFF)
+    def reset(self) -> None:
+        self.state = self.seed
+        self.held = RESET_THERM
 
-    def clock(self) -> None:
+    def fall(self, therm: int) -> None:
         self.state = lfsr_advance(self.state)
+        self.held = therm
+
+    @property
+    def select(self) -> int:
+        return butterfly(self.held, self.state & 0xFFF)
