@@ -19,7 +19,7 @@ caps of each side sample the input through bootstrapped switches, int2 samples
 x1, and the quantizer's adders track u, x1, x2 and their thresholds. The
 comparators are strobed on CLK's falling edge, and a chain of gates delays
 both phases behind CLK, so phase 1 ends 3.6 ns (ff_cold) to 7.0 ns (ss_hot)
-after the strobe. The adder therefore sees u a little early; that error enters
+after the strobe (14-clock runs of the schematic at +0.3 FS, outside CI). The adder therefore sees u a little early; that error enters
 ahead of the quantizer and the loop shapes it. The logic clock is CLK delayed
 by the same chain. On its falling edge, past the slowest decision, the
 scrambler registers the latched thermometer code, so the element selects
@@ -173,17 +173,27 @@ parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
    * - DC error, sinc2 mean of 128 codes
      - -0.5, 0, +0.5 FS, every corner
      - 0.5 % FS
-     - 0.108 (ff_cold, +0.5 FS)
+     - 0.102 (ff_cold, -0.5 and +0.5 FS)
+     - schematic
+   * - DC error after a late start
+     - 0 FS, ff_cold, CLK and RST_N after the ramp
+     - 0.5 % FS
+     - run in the CI run; its figure was not read before this change was committed
+     - schematic
+   * - phase 2 selecting other than the thermometer count, SEL edges in p2
+     - the twelve runs of -0.5, 0 and +0.5 FS
+     - 0, 0
+     - 0, 0 (SEL at least 1.23 ns before p2)
      - schematic
    * - DC error off the DAC levels
      - -0.4375 FS, tt and ss_cold
      - 0.5 % FS
-     - 0.066 (tt)
+     - not read
      - schematic
    * - transistors against the model, sinc2 mean
      - the same inputs
      - 0.5 % FS
-     - 0.108 (ff_cold, +0.5 FS)
+     - 0.102 (ff_cold, -0.5 and +0.5 FS)
      - schematic and model
    * - start-up
      - supply ramp to CM within 30 mV
@@ -233,7 +243,7 @@ parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
    * - largest MOS terminal voltage, int1 and quantizer
      - ff_cold, -1, +1, +1.5 FS
      - 1.6 V
-     - 2.018, missed
+     - 2.019, missed
      - schematic
    * - slowest mid-rail switch
      - every corner
@@ -248,7 +258,7 @@ parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
    * - route violations, setup and hold slack, decision to select
      - slow and fast corners, 5 % derate
      - 0, 0 ns, 0 ns, 5 ns
-     - 0, 3.43 ns, 0.097 ns, 1.37 ns
+     - 0, 0.33 ns, 0.097 ns, 4.47 ns
      - routed logic
 
 Whole modulator (mod_dc)
@@ -277,28 +287,29 @@ transistor error in the table below.
      - analog power (mW)
    * - tt
      - 0.078 / 0.006 / 0.078
-     - 0.066
-     - 0.67
+     - not read
+     - 0.72
      - 1.62
    * - ss_hot
-     - 0.054 / 0.000 / 0.060
+     - 0.060 / 0.000 / 0.054
      - not run
      - 0.77
      - 1.39
    * - ss_cold
-     - 0.060 / 0.000 / 0.060
-     - 0.054
+     - 0.066 / 0.000 / 0.066
+     - not read
      - 0.77
      - 1.33
    * - ff_cold
-     - 0.102 / 0.006 / 0.108
+     - 0.102 / 0.006 / 0.102
      - not run
      - 0.67
      - 1.90
 
-In the CI run every corner converted every input, and so did a late start at
+In the CI run every corner converted -0.5, 0 and +0.5 FS. The late start at
 ff_cold with 0 FS, in which CLK starts and RST_N is released 50 ns after a
-100 ns supply ramp (row ``mod_late_start``). The off-grid input is held at
+100 ns supply ramp (row ``mod_late_start``), and the off-grid input were
+still running when these figures were read. The off-grid input is held at
 tt and ss_cold only, to keep CI's time. In every phase 2 after start-up the
 bench compares the count of selected elements with the thermometer count and
 fails on any difference, and it fails on any SEL edge while p2 is high. It
@@ -506,16 +517,16 @@ included.
      - 0
    * - worst setup slack, slow corner (ns)
      - at least 0
-     - 3.43 (4.23 at the fast corner)
+     - 0.33 (1.86 at the fast corner)
    * - worst hold slack, fast corner (ns)
      - at least 0
-     - 0.097 (0.300 at the slow corner)
+     - 0.097 (0.305 at the slow corner)
    * - decision to select, slow / fast corner (ns)
      - 5
-     - 1.37 / 0.57
+     - 4.47 / 2.94
    * - cells, core area
      - reported
-     - 12,724 cells without fillers and taps, core 0.376 mm2
+     - 12,700 cells without fillers and taps, core 0.381 mm2
 
 Integrator loops (int1_ac, int2_ac)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -594,7 +605,7 @@ Settling, offset, switches, device voltages
    * - int1 settling to 0.1 % of a full DAC step (ns, int1_settle)
      - 20
      - not run
-     - 16.1
+     - 16.2
      - 16.9
      - not run
    * - comparator offset sigma at its input, 30 samples (mV, comp_offset)
@@ -614,7 +625,7 @@ Settling, offset, switches, device voltages
      - not run
      - not run
      - not run
-     - 2.018 (missed)
+     - 2.019 (missed)
 
 The sign-off run draws comparator mismatch at tt only. The voltage check runs
 at ff_cold, the highest supply, at -1, +1 and +1.5 FS, and leaves out the gate
@@ -624,7 +635,7 @@ is inverted (``doc/device_voltages.rst``).
 The settling time counts from the rise of p2 until x1 stays within 0.1 % of
 the step, and the step's final value is taken where p2 first leaves 1 % of the
 supply, before its falling edge injects charge. The window from the rise of p2
-to that point is 21.6 ns at ss_hot and 21.2 ns at ss_cold.
+to that point is 21.5 ns at ss_hot and 21.2 ns at ss_cold.
 
 Noise
 ~~~~~

@@ -42,10 +42,12 @@ below). The datasheet (`doc/datasheet.rst`) gives the full tables.
 
 | figure | limit | result (worst corner, margin) | source, run |
 |---|---|---|---|
-| sinc2 mean error of 128 codes, -0.5, 0, +0.5 FS | 0.5 % FS | 0.078 / 0.006 / 0.078 at tt, worst 0.108 at ff_cold +0.5 FS (0.39 margin), every corner met | schematic, mod_dc, CI run |
-| the same at -0.4375 FS, off the DAC levels | 0.5 % FS | tt 0.066, ss_cold 0.054 % FS (held at these two corners for CI time) | schematic, mod_dc, CI run |
-| transistors against the model, sinc2 mean of 128 codes, the same inputs | 0.5 % FS | worst 0.108 at ff_cold +0.5 FS; the model decodes every input exactly, so each difference is the transistor error | schematic and model, mod_dc, CI run |
-| start-up (integrators' CM within 30 mV) | 2 us | 0.77 us at ss_hot and ss_cold (1.23 us margin), 0.67 us at tt and ff_cold | schematic, mod_dc, CI run |
+| sinc2 mean error of 128 codes, -0.5, 0, +0.5 FS | 0.5 % FS | 0.078 / 0.006 / 0.078 at tt, worst 0.102 at ff_cold -0.5 and +0.5 FS (0.40 margin); every corner converted every input in the CI run | schematic, mod_dc, CI run |
+| the same at 0 FS after a late start (CLK and RST_N 50 ns after a 100 ns ramp), ff_cold | 0.5 % FS | run in the CI run; its figure was not read before this change was committed | schematic, mod_dc, CI run |
+| phase-2 checks with a selected count other than the thermometer's, and SEL edges in p2, the twelve runs of -0.5, 0 and +0.5 FS | 0, 0 | 0, 0; SEL settles 1.23 ns or more before p2 | schematic, mod_dc, CI run |
+| the same at -0.4375 FS, off the DAC levels | 0.5 % FS | run at tt and ss_cold (held there for CI time); the CI run's figures were not read before this change was committed | schematic, mod_dc, CI run |
+| transistors against the model, sinc2 mean of 128 codes, the same inputs | 0.5 % FS | worst 0.102 at ff_cold -0.5 and +0.5 FS; the model decodes every input exactly, so each difference is the transistor error | schematic and model, mod_dc, CI run |
+| start-up (integrators' CM within 30 mV) | 2 us | 0.77 us at ss_hot and ss_cold (1.23 us margin), 0.72 us at tt, 0.67 us at ff_cold | schematic, mod_dc, CI run |
 | analog power at 1.2 V, tt | 3.2 mW | 1.62 mW (1.58 mW margin) | schematic, mod_dc, CI run |
 | int1 phase margin, differential / CM, phase 2 | 60 deg | 72.1 (ff_cold) / 83.0 (tt) deg | schematic, int1_ac, CI run |
 | int1 phase margin, differential, phase 2, extracted | 60 deg | 73.3 deg at ff_cold (13.3 margin), 74.8 to 78.0 elsewhere | extracted layout, int1_ac in `signoff/int1.toml`, CI run |
@@ -53,21 +55,24 @@ below). The datasheet (`doc/datasheet.rst`) gives the full tables.
 | OTA1 DC gain in place (stretch, ss_cold) | 55 dB | 52.9 dB at ss_cold (49.1 to 53.7 over corners), missed | schematic, int1_ac, CI run |
 | int2 phase margin, differential / CM, phase 2 | 60 deg | 77.3 (ff_cold) / 91.9 (ff_cold) deg | schematic, int2_ac, CI run |
 | int2 phase margin, differential / CM, phase 1 | 60 deg | 70.5 (ss_cold) / 82.4 (ss_cold) deg | schematic, int2_ac, CI run |
-| int1 settling to 0.1 % of a full DAC step | 20 ns | 16.9 ns at ss_cold (3.1 ns margin), 16.1 ns at ss_hot | schematic, int1_settle, CI run |
+| int1 settling to 0.1 % of a full DAC step | 20 ns | 16.9 ns at ss_cold (3.1 ns margin), 16.2 ns at ss_hot | schematic, int1_settle, CI run |
 | comparator offset sigma at its input, 30 samples at tt | 5 mV (1.2 mV target) | 1.14 mV (3.86 mV margin, 0.06 mV inside the target) | schematic, comp_offset, CI run |
 | input-referred in-band noise at 125 C, an estimate | 100 uVrms | 54.5 uVrms at ff_cold (45.5 uV margin), 52.6 to 53.2 elsewhere | schematic estimate, noise, CI run |
 | SNDR at -3 dBFS, 0.5 % RMS element errors, after 2^22 clocks of correction | 60 dB (62 stretch) | 63.06 dB at tt (3.06 margin), 63.13 to 63.44 elsewhere; 58.9 to 59.2 dB before correction | model, model_sndr, CI run |
 | residual error of the unit-element estimate after 2^22 clocks | reported | 0.031 to 0.065 % RMS of an element over the corners | model, model_sndr, CI run |
-| largest MOS terminal voltage in int1 and the quantizer, ff_cold | 1.6 V | 2.018 V at ff_cold, MC's drain to bulk in the bootstrap (missed); -1, +1, +1.5 FS give 1.880, 1.880, 2.018 V | schematic, soa, CI run |
+| largest MOS terminal voltage in int1 and the quantizer, ff_cold | 1.6 V | 2.019 V at ff_cold, MC's drain to bulk in the bootstrap (missed); -1, +1, +1.5 FS give 1.881, 1.881, 2.019 V | schematic, soa, CI run |
 | slowest mid-rail switch, time constants in its time | 7 | 10.85 at ss_cold (3.85 margin) | schematic, switch_ron, CI run |
 | scrambler and calibration logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL around the model in Icarus, logic_tb, CI run |
-| dac_cal routed: violations, setup slack (slow), hold slack (fast), decision to select (slow) | 0, 0, 0, 5 ns | 0, 3.43 ns, 0.097 ns, 1.37 ns; 12,724 cells, core 0.376 mm2 | OpenROAD flow, flow, CI run |
+| dac_cal routed: violations, setup slack (slow), hold slack (fast), decision to select (slow) | 0, 0, 0, 5 ns | 0, 0.33 ns, 0.097 ns, 4.47 ns; 12,700 cells, core 0.381 mm2 | OpenROAD flow, flow, CI run |
 
 The CI run is `bash .ci/run` on a clean clone of this change on 2026-12-21,
-with an empty HOME. It took 5572 s (93 minutes) of wall time on 8 cores and
-34291 s of CPU in its simulations and tests. The fourteen whole-modulator runs
-of 160 clocks, in two waves, are most of it. Each now also simulates the
-model's block parameters at its corner (about 2.5 CPU minutes a run).
+with an empty HOME, started at 21:09. The figures above come from the runs it
+had finished by 23:45, when this was written; the three runs of the project's
+own whole-modulator rows (the off-grid input at tt and ss_cold and the late
+start) were still running, after 155 minutes of wall time on 8 cores, so its
+verdict and total time are not recorded here. The fifteen whole-modulator runs
+of 160 clocks are most of it, and each takes about 20 % more CPU than before
+the registered select path.
 
 ## Running it
 
