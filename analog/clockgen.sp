@@ -32,7 +32,7 @@ xc y vssa cap_cmim w={cw*1u} l={cw*1u} ; sets the delay with the resistor
 
 * input
 xin0 clk ckb vdda vssa clk_inv wn=1 wp=2 ngp=1 ; light load on the 50 ohm clock line
-xin1 ckb ck vdda vssa clk_inv wn=2 wp=4 ngp=1 ; drives the stretch, strobe and logic clock
+xin1 ckb ck vdda vssa clk_inv wn=2 wp=4 ngp=1 ; drives the delay chain and the strobe
 
 * CLK delayed for the phases and the logic clock
 * The phases follow the strobe by this delay on both edges, so the decision, the logic clock and
@@ -47,8 +47,9 @@ xd6 d5 d6 vdda vssa clk_slowinv
 xdb1 d6 ckdb vdda vssa clk_inv wn=1 wp=2 ngp=1 ; drives the logic clock and the next buffer
 xdb2 ckdb ckd vdda vssa clk_inv wn=2 wp=4 ngp=1 ; drives the stretch
 
-* delayed CLK stretched at its falling edge, so the strobe leads the end of p1 by at least 4 ns
-xst ckd sb vdda vssa clk_slowrise wn=2 wp=6 rl=34 cw=8.165 ; 29 kohm and 100 fF, 2.1 ns at ff_cold
+* delayed CLK stretched at its falling edge: with the chain, p1 ends 3.6 ns (ff_cold) to 7.0 ns
+* (ss_hot) after the strobe
+xst ckd sb vdda vssa clk_slowrise wn=2 wp=6 rl=34 cw=8.165 ; 29 kohm and 100 fF, 2.1 ns of the lead at ff_cold
 xss sb s vdda vssa clk_inv wn=1 wp=2 ngp=1 ; restores the slow edge, phase 2 request
 xsr s sr vdda vssa clk_inv wn=1 wp=2 ngp=1 ; phase 1 request, so neither NOR sees the slow edge
 
@@ -57,8 +58,10 @@ xr1 p2 f2 vssa rppd w=0.5u l=10u ; 8.6 kohm, with the cap most of the gap at ff_
 xc1 f2 vssa cap_cmim w=4.4721u l=4.4721u ; 30 fF
 xr2 p1 f1 vssa rppd w=0.5u l=10u ; 8.6 kohm, with the cap most of the gap at ff_cold
 xc2 f1 vssa cap_cmim w=4.4721u l=4.4721u ; 30 fF
-xn1 sr f2 r1 vdda vssa clk_nor2 wn=2 wp=8 ; sharp edges into both sides of the phase
-xn2 s f1 r2 vdda vssa clk_nor2 wn=2 wp=8 ; sharp edges into both sides of the phase
+* The phase request drives the pmos at the output (input b), so the series node between the pmos
+* is tied to the output or to VDDA whenever the request moves.
+xn1 f2 sr r1 vdda vssa clk_nor2 wn=2 wp=8 ; sharp edges into both sides of the phase
+xn2 f1 s r2 vdda vssa clk_nor2 wn=2 wp=8 ; sharp edges into both sides of the phase
 
 * phase 1: the late side holds on for the RC when the request falls
 xa1 r1 a1 vdda vssa clk_slowrise wn=2 wp=6 rl=16.5 cw=4.1633 ; 26 fF, most of the early lead

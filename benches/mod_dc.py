@@ -45,8 +45,12 @@ STIMULI = {
         "vcm_source": 10, "vcm_cap": "100p", "input_source": 100, "tran": "tran 0.2n {stop} 0 2n"},
 }
 
+# Step control: chgtol is the charge floor of the truncation-error test. Ten times the default
+# halved the Newton iterations of 30 clocks of this deck at tt. The switched-capacitor charge
+# balance does not rest on the step size.
 DECK = """* mod_dc: firsigma converting vin_fs = {vin_fs}
 .include {header}
+.option chgtol=1e-13
 .param logic_delay={logic_delay}
 .include {netlist}
 .include {root}/analog/modulator.sp
@@ -166,9 +170,9 @@ def main() -> None:
     first = decode.window_start(sample_times, startup, CLOCK_PERIOD)
 
     # every phase 2 after start-up selects as many elements as the thermometer holds
+    selects = [wave[f"v(xdut.sel{k})"] for k in range(7, -1, -1)]
     checked, failing = decode.select_mismatches(
-        time, wave["v(xdut.p2)"], [wave[f"v(xdut.sel{k})"] for k in range(7, -1, -1)],
-        [wave[f"v(t{k})"] for k in range(7, -1, -1)], vdd / 2, startup)
+        time, wave["v(xdut.p2)"], selects, [wave[f"v(t{k})"] for k in range(7, -1, -1)], vdd / 2, startup)
     if len(checked) < decode.WINDOW:
         raise BenchError(f"only {len(checked)} phase-2 pulses after start-up were checked")
     np.savetxt(work / "select_failures.txt", np.array(failing), fmt="%.4e",
@@ -177,11 +181,9 @@ def main() -> None:
     print(f"select_errors = {len(failing)}")
 
     # SEL must hold still through every phase 2 after start-up
-    moving = decode.edges_within(time, wave["v(xdut.p2)"], [wave[f"v(xdut.sel{k})"] for k in range(8)],
-                                 vdd / 2, startup)
+    moving = decode.edges_within(time, wave["v(xdut.p2)"], selects, vdd / 2, startup)
     print(f"select_edges_in_p2 = {len(moving)}")
-    lead = decode.select_lead(time, wave["v(xdut.p2)"], [wave[f"v(xdut.sel{k})"] for k in range(8)],
-                              vdd / 2, startup, CLOCK_PERIOD / 2)
+    lead = decode.select_lead(time, wave["v(xdut.p2)"], selects, vdd / 2, startup, CLOCK_PERIOD / 2)
     print(f"select_lead_ns = {lead * 1e9:.3f}")
     window = codes[first:first + decode.WINDOW]
     mean_code = decode.sinc2_mean(window)

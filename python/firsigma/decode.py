@@ -48,14 +48,25 @@ def _check_trace(time, *traces):
     return time, out
 
 
+def _crossings(time, level, threshold, direction=0):
+    """Times where level crosses threshold, linearly interpolated: upwards for direction 1,
+    downwards for -1, either way for 0."""
+    above = level > threshold
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction < 0:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = level[index], level[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
 def rising_edges(time, clock, threshold):
     """Times where clock crosses threshold upwards, linearly interpolated."""
     time, (clock,) = _check_trace(time, clock)
-    above = clock > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = clock[index], clock[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    return _crossings(time, clock, threshold, 1)
 
 
 def codes_at(time, sample_times, thermometer, threshold):
@@ -122,16 +133,7 @@ def mean_power_w(time, t_start, t_stop, supplies):
 def high_intervals(time, clock, threshold):
     """(start, stop) of every complete high pulse of clock, linearly interpolated."""
     time, (clock,) = _check_trace(time, clock)
-    above = clock > threshold
-    rises = np.nonzero(~above[:-1] & above[1:])[0]
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
-
-    def crossing(index):
-        t0, t1 = time[index], time[index + 1]
-        v0, v1 = clock[index], clock[index + 1]
-        return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
-
-    starts, stops = crossing(rises), crossing(falls)
+    starts, stops = _crossings(time, clock, threshold, 1), _crossings(time, clock, threshold, -1)
     pulses = []
     for start in starts:
         later = stops[stops > start]
@@ -174,12 +176,7 @@ def edges_within(time, clock, lines, threshold, after_s):
     pulses = [(start, stop) for start, stop in high_intervals(time, clock, threshold) if start >= after_s]
     found = []
     for level in levels:
-        above = level > threshold
-        index = np.nonzero(above[:-1] != above[1:])[0]
-        t0, t1 = time[index], time[index + 1]
-        v0, v1 = level[index], level[index + 1]
-        crossings = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
-        for crossing in crossings:
+        for crossing in _crossings(time, level, threshold):
             if any(start < crossing < stop for start, stop in pulses):
                 found.append(float(crossing))
     return sorted(found)
@@ -196,11 +193,7 @@ def select_lead(time, clock, lines, threshold, after_s, window_s):
         raise DecodeError("no lines to watch")
     crossings = []
     for level in levels:
-        above = level > threshold
-        index = np.nonzero(above[:-1] != above[1:])[0]
-        t0, t1 = time[index], time[index + 1]
-        v0, v1 = level[index], level[index + 1]
-        crossings.extend(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+        crossings.extend(_crossings(time, level, threshold))
     crossings = np.array(sorted(crossings))
     starts = [start for start, _ in high_intervals(time, clock, threshold) if start >= after_s]
     if not starts:
