@@ -58,10 +58,8 @@ xr1 p2 f2 vssa rppd w=0.5u l=10u ; 8.6 kohm, with the cap most of the gap at ff_
 xc1 f2 vssa cap_cmim w=4.4721u l=4.4721u ; 30 fF
 xr2 p1 f1 vssa rppd w=0.5u l=10u ; 8.6 kohm, with the cap most of the gap at ff_cold
 xc2 f1 vssa cap_cmim w=4.4721u l=4.4721u ; 30 fF
-* The phase request drives the pmos at the output (input b), so the series node between the pmos
-* is tied to the output or to VDDA whenever the request moves.
-xn1 f2 sr r1 vdda vssa clk_nor2 wn=2 wp=8 ; sharp edges into both sides of the phase
-xn2 f1 s r2 vdda vssa clk_nor2 wn=2 wp=8 ; sharp edges into both sides of the phase
+xn1 sr f2 r1 vdda vssa clk_nor2 wn=2 wp=8 ; sharp edges into both sides of the phase
+xn2 s f1 r2 vdda vssa clk_nor2 wn=2 wp=8 ; sharp edges into both sides of the phase
 
 * phase 1: the late side holds on for the RC when the request falls
 xa1 r1 a1 vdda vssa clk_slowrise wn=2 wp=6 rl=16.5 cw=4.1633 ; 26 fF, most of the early lead
