@@ -156,7 +156,10 @@ Results
 -------
 
 All figures are from the clean-clone CI run of ``signoff run`` on 2026-12-21
-(the CI run) unless a paragraph names another run. The transistor figures come
+(the CI run, commit 48bd72b, whose circuits and decks this change keeps) unless
+a row or paragraph names another run; "sim run" marks ``signoff sim`` runs of
+this change on 2026-12-22. No clean-clone CI run of this change ended within
+CI's 120 minutes (see the README). The transistor figures come
 from the schematic with estimated wire loads, the extracted int1 figures from
 its layout, and the SNDR figures from the real-number model with the block
 parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
@@ -178,7 +181,7 @@ parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
    * - DC error after a late start
      - 0 FS, ff_cold, CLK and RST_N after the ramp
      - 0.5 % FS
-     - run in the CI run; its figure was not read before this change was committed
+     - 0.006 (sim run)
      - schematic
    * - phase 2 selecting other than the thermometer count, SEL edges in p2
      - the twelve runs of -0.5, 0 and +0.5 FS
@@ -188,7 +191,7 @@ parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
    * - DC error off the DAC levels
      - -0.4375 FS, tt and ss_cold
      - 0.5 % FS
-     - not read
+     - 0.066 (tt, sim run)
      - schematic
    * - transistors against the model, sinc2 mean
      - the same inputs
@@ -287,7 +290,7 @@ transistor error in the table below.
      - analog power (mW)
    * - tt
      - 0.078 / 0.006 / 0.078
-     - not read
+     - 0.066 (sim run)
      - 0.72
      - 1.62
    * - ss_hot
@@ -297,7 +300,7 @@ transistor error in the table below.
      - 1.39
    * - ss_cold
      - 0.066 / 0.000 / 0.066
-     - not read
+     - 0.060 (sim run)
      - 0.77
      - 1.33
    * - ff_cold
@@ -308,9 +311,15 @@ transistor error in the table below.
 
 In the CI run every corner converted -0.5, 0 and +0.5 FS. The late start at
 ff_cold with 0 FS, in which CLK starts and RST_N is released 50 ns after a
-100 ns supply ramp (row ``mod_late_start``), and the off-grid input were
-still running when these figures were read. The off-grid input is held at
-tt and ss_cold only, to keep CI's time. In every phase 2 after start-up the
+100 ns supply ramp (row ``mod_late_start``), and the off-grid input were still
+running when that run's figures were read. Their figures come from ``signoff sim
+signoff/firsigma.toml mod_dc`` runs of this change on 2026-12-22, one corner
+each (the sim run): the late start gave 0.006 % FS with start-up in 0.62 us,
+every one of its 150 phase-2 checks passed and SEL settled 1.23 ns before p2;
+-0.4375 FS gave 0.066 % FS at tt and 0.060 % FS at ss_cold. The same runs also
+converted -0.4375 FS after the late start, at 0.036 % FS (tt) and 0.024 % FS
+(ss_cold). The off-grid input is held at tt and ss_cold only, to keep CI's
+time. In every phase 2 after start-up the
 bench compares the count of selected elements with the thermometer count and
 fails on any difference, and it fails on any SEL edge while p2 is high. It
 prints how long SEL settled before p2 rose as select_lead_ns. The scrambler runs in the loop with a

@@ -663,3 +663,50 @@ each element's error is cancelled in the code before the correlator sees it.
 This is not fixed. A DC input held there for a block replaces good estimates with
 poor ones, and the corrected SNDR after such a block has not been run. The
 item stands in the pending list as ``calibration_near_full_scale``.
+
+Whole modulator: a looser charge floor, and where its runs stopped
+------------------------------------------------------------------
+The registered select path took the clean-clone CI run past its 120 minutes:
+fifteen whole mod_dc runs, each about 20 % dearer than before. ``.option
+chgtol=1e-13`` (ten times the default) halved the Newton iterations of 30
+clocks at tt, 29057 against 54932, and the CPU from 597 to 311 s. The runs here
+are schematic decks that mod_dc wrote in the CI runs of 2026-12-21 and
+2026-12-22, changed only in their options, step limit and length, and run up to
+eight at a time (2026-12-22).
+
+Alone, or with gear, a damped trapezoidal rule (xmu 0.4 or 0.3), pivrel 0.5 or
+1 Tohm from every node to ground beside it, that charge floor stopped runs with
+"timestep too small ... cause unrecorded": at ss_cold, ff_cold, tt and the late
+start within 1.5 us, and, with the NOR swap below, in three of the nine runs
+that a CI run had started (ss_cold at -0.5 and +0.5 FS and tt at +0.5 FS, at
+2.6 to 5.6 us). In the eight stops whose node voltages were read, the last
+accepted step was 0.26 to 0.85 ns long and ended as a clock-generator line
+began to switch, mostly the stretch node ``sb`` crossing its inverter; from
+there no step down to 2.5e-21 s converged, with 1313 Newton iterations at the
+last point. Settings that act only at that point gave the same stop at the same
+time: an iteration limit of 40, a minimum breakpoint spacing of 1 ps to 0.1 ns,
+a smaller delmin, pivot tolerances, and a bridge input limit of 2 V a Newton
+iteration in place of XSPICE's 0.1 V. Changes that move the run before it (the
+NOR inputs swapped, the bridge inputs read against a rail 1 V below ground, an
+ideal stretch resistor, a snap pmos on ``sb``, a stretch of twelve long-channel
+inverters) moved the stop or passed it in short runs, and the NOR swap still
+stopped three whole runs of nine in CI, so none of them is kept. The cause
+inside the solver was not found.
+
+With a 0.25 ns step limit beside the charge floor, five 1.5 us decks ran to
+their end, among them three that had stopped (ss_cold at 0.181 us, ff_cold with
+xmu 0.4 at 0.178 us, ff_cold with the ideal resistor at 0.278 us), and 30
+clocks at tt took 359 s of CPU against 597 s at the default control. A CI run
+with chgtol 1e-13 and a 0.2 ns limit then stopped its tt run at -0.5 FS at
+6.175 us, after accepted steps of 28 to 39 ps, 0.32 ns after CLK fell: the same
+point of the clock as the tt stop at +0.5 FS above (5.575 us). A rerun of that
+deck with every node saved stopped at the same time, with the strobe rising and
+all eight comparators' evaluate nodes (``enb``) falling at 13 V/ns and their
+tails rising: a second place, at the strobe rather than at the stretch, and not
+reached by a longer step. The step limit is therefore no cure, and mod_dc is
+back at the default control with the 2 ns limit, whose runs converted every
+locked input in the CI run of 2026-12-21. No whole-loop setting found here both
+holds and saves CPU, so the fifteen whole runs still take the CI run past its
+120 minutes. A looser step control once moved the mean code by 0.74 % FS
+(xtrtol 7, above), so any setting found later has to be judged on the codes of
+whole runs as well as on whether they finish.

@@ -43,9 +43,9 @@ below). The datasheet (`doc/datasheet.rst`) gives the full tables.
 | figure | limit | result (worst corner, margin) | source, run |
 |---|---|---|---|
 | sinc2 mean error of 128 codes, -0.5, 0, +0.5 FS | 0.5 % FS | 0.078 / 0.006 / 0.078 at tt, worst 0.102 at ff_cold -0.5 and +0.5 FS (0.40 margin); every corner converted every input in the CI run | schematic, mod_dc, CI run |
-| the same at 0 FS after a late start (CLK and RST_N 50 ns after a 100 ns ramp), ff_cold | 0.5 % FS | run in the CI run; its figure was not read before this change was committed | schematic, mod_dc, CI run |
+| the same at 0 FS after a late start (CLK and RST_N 50 ns after a 100 ns ramp), ff_cold | 0.5 % FS | 0.006 (0.494 margin); 0 of 150 phase-2 checks failed, no SEL edge in p2, SEL 1.23 ns before p2, start-up 0.62 us | schematic, mod_dc, sim run |
 | phase-2 checks with a selected count other than the thermometer's, and SEL edges in p2, the twelve runs of -0.5, 0 and +0.5 FS | 0, 0 | 0, 0; SEL settles 1.23 ns or more before p2 | schematic, mod_dc, CI run |
-| the same at -0.4375 FS, off the DAC levels | 0.5 % FS | run at tt and ss_cold (held there for CI time); the CI run's figures were not read before this change was committed | schematic, mod_dc, CI run |
+| the same at -0.4375 FS, off the DAC levels, tt and ss_cold (held there for CI time) | 0.5 % FS | 0.066 at tt (0.434 margin), 0.060 at ss_cold; the model decodes -1.75 codes exactly, so model_diff is the same | schematic, mod_dc, sim run |
 | transistors against the model, sinc2 mean of 128 codes, the same inputs | 0.5 % FS | worst 0.102 at ff_cold -0.5 and +0.5 FS; the model decodes every input exactly, so each difference is the transistor error | schematic and model, mod_dc, CI run |
 | start-up (integrators' CM within 30 mV) | 2 us | 0.77 us at ss_hot and ss_cold (1.23 us margin), 0.72 us at tt, 0.67 us at ff_cold | schematic, mod_dc, CI run |
 | analog power at 1.2 V, tt | 3.2 mW | 1.62 mW (1.58 mW margin) | schematic, mod_dc, CI run |
@@ -65,14 +65,22 @@ below). The datasheet (`doc/datasheet.rst`) gives the full tables.
 | scrambler and calibration logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL around the model in Icarus, logic_tb, CI run |
 | dac_cal routed: violations, setup slack (slow), hold slack (fast), decision to select (slow) | 0, 0, 0, 5 ns | 0, 0.33 ns, 0.097 ns, 4.47 ns; 12,700 cells, core 0.381 mm2 | OpenROAD flow, flow, CI run |
 
-The CI run is `bash .ci/run` on a clean clone of this change on 2026-12-21,
+The CI run is `bash .ci/run` on a clean clone of commit 48bd72b on 2026-12-21,
 with an empty HOME, started at 21:09. The figures above come from the runs it
-had finished by 23:45, when this was written; the three runs of the project's
-own whole-modulator rows (the off-grid input at tt and ss_cold and the late
-start) were still running, after 155 minutes of wall time on 8 cores, so its
-verdict and total time are not recorded here. The fifteen whole-modulator runs
-of 160 clocks are most of it, and each takes about 20 % more CPU than before
-the registered select path.
+had finished by 23:45; the three runs of the project's own whole-modulator rows
+(the off-grid input at tt and ss_cold and the late start) were still running
+after 155 minutes of wall time on 8 cores, so that run's verdict and total time
+are not recorded. The circuits, the model, the logic and the benches' decks are
+the same in this change; it differs in comments and in the bench decoder's
+shared crossing search, which gave the same figures as before on a record of
+that run. The rows marked "sim run" come from `signoff sim` runs of this change
+on 2026-12-22, one bench at one corner.
+
+**CI time is not met.** No clean-clone CI run of this change has ended within
+the 120 minutes that CI has: the fifteen whole-modulator runs of 160 clocks take
+longer than that at the default step control. Two CI runs with a looser charge
+floor (2026-12-22) were stopped once their whole-modulator runs stopped on
+"timestep too small"; `doc/failures.rst` records them and the settings tried.
 
 ## Running it
 
