@@ -710,3 +710,16 @@ holds and saves CPU, so the fifteen whole runs still take the CI run past its
 120 minutes. A looser step control once moved the mean code by 0.74 % FS
 (xtrtol 7, above), so any setting found later has to be judged on the codes of
 whole runs as well as on whether they finish.
+
+A milder floor, ``.option chgtol=3e-14``, cut the Newton iterations of 30
+clocks at tt from 54932 to 41017 (2e-14: 46258), but in a ``signoff run
+--only spec`` of all fifteen whole runs with it (schematic, 2026-12-22, on a
+clone with that one line added to mod_dc's deck) eleven stopped on "timestep
+too small ... cause unrecorded", from 0.28 us (ff_cold, 0 FS) to 7.93 us (tt,
+-0.5 FS); the four that ran converted (tt +0.5 FS 0.072, tt -0.4375 FS 0.066,
+ss_hot +0.5 FS 0.054, ff_cold -0.5 FS 0.102 % FS, no select errors). A profile
+of that deck (``perf``, 0.5 us at tt) put 49 % of the CPU in PSP103's
+evaluation and about 16 % more in its maths and Jacobian, so the cost follows
+transistor count times Newton iterations; of about 377 accepted timepoints a
+clock at the default control, some 20 fall outside the edges of CLK, the
+strobe and the two phase changes.
