@@ -718,8 +718,9 @@ clone with that one line added to mod_dc's deck) eleven stopped on "timestep
 too small ... cause unrecorded", from 0.28 us (ff_cold, 0 FS) to 7.93 us (tt,
 -0.5 FS); the four that ran converted (tt +0.5 FS 0.072, tt -0.4375 FS 0.066,
 ss_hot +0.5 FS 0.054, ff_cold -0.5 FS 0.102 % FS, no select errors). A profile
-of that deck (``perf``, 0.5 us at tt) put 49 % of the CPU in PSP103's
-evaluation and about 16 % more in its maths and Jacobian, so the cost follows
-transistor count times Newton iterations; of about 377 accepted timepoints a
+of mod_dc's deck with chgtol 1e-13 (``perf``, 0.5 us at tt) put 49 % of the CPU
+in PSP103's evaluation, 8 % in its Jacobian and right-hand-side loading and
+16 % in the maths library's pow, log and exp, so the cost follows transistor
+count times Newton iterations; of about 377 accepted timepoints a
 clock at the default control, some 20 fall outside the edges of CLK, the
 strobe and the two phase changes.
