@@ -13,7 +13,7 @@ from firsigma.bench import ROOT, BenchError, main_guard, run, run_dir  # noqa: E
 from firsigma.modelparams import model_parameters  # noqa: E402
 
 CLOCK_PERIOD = 50e-9
-CLOCKS = 160
+CLOCKS = 154             # start-up by 0.94 us still leaves the window its 128 codes
 SAMPLE_DELAY = 20e-9        # after each CLK rise: latch holds the last decision, p1 settled
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "scrambler_cosim.so"
 
@@ -36,7 +36,6 @@ LOGIC_DELAY = {"ss": 3.0e-9, "tt": 1.9e-9, "ff": 1.15e-9}
 # and releases RST_N at its first rise, with stiffer references and a lighter VCM, the case in
 # which the select path once lost its events at ff_cold. Both keep the 2 ns step limit, with
 # which that lock came back as well, because a 0.2 ns limit costs half as much CPU again.
-# Looser step controls stop these runs (see the failure notes).
 STIMULI = {
     0: {"ramp": 200e-9, "clock_delay": 0.0, "clock_edge": 100e-12, "clock_source": 50,
         "reset": 300e-9, "reset_source": 50, "reset_clocks": 6, "ref_source": 10, "ref_cap": "1n",
@@ -51,6 +50,10 @@ DECK = """* mod_dc: firsigma converting vin_fs = {vin_fs}
 .param logic_delay={logic_delay}
 .include {netlist}
 .include {root}/analog/modulator.sp
+
+* Three times the default charge floor saves a quarter of the Newton iterations. It stopped whole
+* runs on "timestep too small" until every node got 1 aF to ground, far below any wire.
+.options chgtol=3e-14 cshunt=1e-18
 
 xdut vinp vinn vrefp vrefn vcm ibias clk rst_n t7 t6 t5 t4 t3 t2 t1 t0 x1p x1n x2p x2n
 + vdda 0 vddd 0 firsigma
