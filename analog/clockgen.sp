@@ -47,11 +47,18 @@ xd6 d5 d6 vdda vssa clk_slowinv
 xdb1 d6 ckdb vdda vssa clk_inv wn=1 wp=2 ngp=1 ; drives the logic clock and the next buffer
 xdb2 ckdb ckd vdda vssa clk_inv wn=2 wp=4 ngp=1 ; drives the stretch
 
-* delayed CLK stretched at its falling edge: with the chain, p1 ends 3.6 ns (ff_cold) to 7.0 ns
-* (ss_hot) after the strobe
-xst ckd sb vdda vssa clk_slowrise wn=2 wp=6 rl=34 cw=8.165 ; 29 kohm and 100 fF, 2.1 ns of the lead at ff_cold
-xss sb s vdda vssa clk_inv wn=1 wp=2 ngp=1 ; restores the slow edge, phase 2 request
-xsr s sr vdda vssa clk_inv wn=1 wp=2 ngp=1 ; phase 1 request, so neither NOR sees the slow edge
+* delayed CLK stretched at its falling edge by six more slow gates, so p1 ends about 3.5 ns
+* (ff_cold) to 7.7 ns (ss_hot) after the strobe. An RC stretch here stopped whole runs with
+* "timestep too small" where its slow ramp crossed the next inverter.
+xt1 ckd ta1 vdda vssa clk_slowinv
+xt2 ta1 ta2 vdda vssa clk_slowinv
+xt3 ta2 ta3 vdda vssa clk_slowinv
+xt4 ta3 ta4 vdda vssa clk_slowinv
+xt5 ta4 ta5 vdda vssa clk_slowinv
+xt6 ta5 ta6 vdda vssa clk_slowinv
+xst ckd ta6 sb vdda vssa clk_nor2 wn=1 wp=4 ; falls with ckd, rises 1.5 ns (ff_cold) after ckd falls
+xss sb s vdda vssa clk_inv wn=1 wp=2 ngp=1 ; phase 2 request
+xsr s sr vdda vssa clk_inv wn=1 wp=2 ngp=1 ; phase 1 request
 
 * phase requests, each released by the other phase's late output through an RC
 xr1 p2 f2 vssa rppd w=0.5u l=10u ; 8.6 kohm, with the cap most of the gap at ff_cold
