@@ -49,14 +49,15 @@ xdb2 ckdb ckd vdda vssa clk_inv wn=2 wp=4 ngp=1 ; drives the stretch
 
 * delayed CLK stretched at its falling edge by six more slow gates, so p1 ends about 3.5 ns
 * (ff_cold) to 7.7 ns (ss_hot) after the strobe. An RC stretch here stopped whole runs with
-* "timestep too small" where its slow ramp crossed the next inverter.
+* "timestep too small" where its slow ramp crossed the next inverter. The slow gate drives the
+* PMOS at the rail, because on the one next to sb the falling output pulled it 0.5 V below ground.
 xt1 ckd ta1 vdda vssa clk_slowinv
 xt2 ta1 ta2 vdda vssa clk_slowinv
 xt3 ta2 ta3 vdda vssa clk_slowinv
 xt4 ta3 ta4 vdda vssa clk_slowinv
 xt5 ta4 ta5 vdda vssa clk_slowinv
 xt6 ta5 ta6 vdda vssa clk_slowinv
-xst ckd ta6 sb vdda vssa clk_nor2 wn=1 wp=4 ; falls with ckd, rises 1.5 ns (ff_cold) after ckd falls
+xst ta6 ckd sb vdda vssa clk_nor2 wn=1 wp=4 ; falls with ckd, rises 1.5 ns (ff_cold) after ckd falls
 xss sb s vdda vssa clk_inv wn=1 wp=2 ngp=1 ; phase 2 request
 xsr s sr vdda vssa clk_inv wn=1 wp=2 ngp=1 ; phase 1 request
 
