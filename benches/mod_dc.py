@@ -51,8 +51,9 @@ DECK = """* mod_dc: firsigma converting vin_fs = {vin_fs}
 .include {netlist}
 .include {root}/analog/modulator.sp
 
-* Three times the default charge floor saves a quarter of the Newton iterations. It stopped whole
-* runs on "timestep too small" until every node got 1 aF to ground, far below any wire.
+* Three times the default charge floor saves a quarter of the Newton iterations. Whole runs hold
+* with it only beside 1 aF from every node to ground, far below any wire, and with the clock
+* generator's stretch built from gates; otherwise they stop on "timestep too small".
 .options chgtol=3e-14 cshunt=1e-18
 
 xdut vinp vinn vrefp vrefn vcm ibias clk rst_n t7 t6 t5 t4 t3 t2 t1 t0 x1p x1n x2p x2n

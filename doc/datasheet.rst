@@ -18,8 +18,10 @@ Both integrators delay and integrate in phase 2. In phase 1 the eight unit
 caps of each side sample the input through bootstrapped switches, int2 samples
 x1, and the quantizer's adders track u, x1, x2 and their thresholds. The
 comparators are strobed on CLK's falling edge, and a chain of gates delays
-both phases behind CLK, so phase 1 ends 3.6 ns (ff_cold) to 7.0 ns (ss_hot)
-after the strobe (14-clock runs of the schematic at +0.3 FS, outside CI). The adder therefore sees u a little early; that error enters
+both phases behind CLK. Six more gates and a NOR hold phase 1 on after the
+delayed CLK falls, so phase 2 starts 4.0 ns (ff_cold) to 8.9 ns (ss_hot) after
+CLK falls and lasts 23.2 ns (ff_cold) to 20.8 ns (ss_hot) in the CI run. The
+adder therefore sees u a little early; that error enters
 ahead of the quantizer and the loop shapes it. The logic clock is CLK delayed
 by the same chain. On its falling edge, past the slowest decision, the
 scrambler registers the latched thermometer code, so the element selects
@@ -155,11 +157,9 @@ Blocks
 Results
 -------
 
-All figures are from the clean-clone CI run of ``signoff run`` on 2026-12-21
-(the CI run, commit 48bd72b, whose circuits and decks this change keeps) unless
-a row or paragraph names another run; "sim run" marks ``signoff sim`` runs of
-this change on 2026-12-22. No clean-clone CI run of this change ended within
-CI's 120 minutes (see the README). The transistor figures come
+All figures are from the clean-clone CI run of ``signoff run`` on 2026-12-22
+(the CI run, commit bfcc7e5, 3618 s on 8 cores) unless a row or paragraph names
+another run. The transistor figures come
 from the schematic with estimated wire loads, the extracted int1 figures from
 its layout, and the SNDR figures from the real-number model with the block
 parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
@@ -176,27 +176,27 @@ parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
    * - DC error, sinc2 mean of 128 codes
      - -0.5, 0, +0.5 FS, every corner
      - 0.5 % FS
-     - 0.102 (ff_cold, -0.5 and +0.5 FS)
+     - 0.108 (ff_cold, -0.5 and +0.5 FS)
      - schematic
    * - DC error after a late start
      - 0 FS, ff_cold, CLK and RST_N after the ramp
      - 0.5 % FS
-     - 0.006 (sim run)
+     - 0.000
      - schematic
    * - phase 2 selecting other than the thermometer count, SEL edges in p2
      - the twelve runs of -0.5, 0 and +0.5 FS
      - 0, 0
-     - 0, 0 (SEL at least 1.23 ns before p2)
+     - 0, 0 (SEL at least 1.09 ns before p2)
      - schematic
    * - DC error off the DAC levels
      - -0.4375 FS, tt and ss_cold
      - 0.5 % FS
-     - 0.066 (tt, sim run)
+     - 0.066 (tt)
      - schematic
    * - transistors against the model, sinc2 mean
      - the same inputs
      - 0.5 % FS
-     - 0.102 (ff_cold, -0.5 and +0.5 FS)
+     - 0.108 (ff_cold, -0.5 and +0.5 FS)
      - schematic and model
    * - start-up
      - supply ramp to CM within 30 mV
@@ -226,7 +226,7 @@ parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
    * - int1 settling to 0.1 % of a full DAC step
      - ss_hot and ss_cold
      - 20 ns
-     - 16.9 (ss_cold)
+     - 17.0 (ss_cold)
      - schematic
    * - comparator offset sigma
      - 30 samples, tt
@@ -267,7 +267,7 @@ parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
 Whole modulator (mod_dc)
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each run converts a DC input for 160 clocks from a supply ramp, with the
+Each run converts a DC input for 154 clocks from a supply ramp, with the
 scrambler in the loop, and decodes the sinc2-weighted mean of 128 codes that
 start 8 clocks after the measured start-up. The error is in percent of full
 scale (0.6 V differential). -0.4375 FS lies a quarter LSB off a DAC level, so
@@ -289,37 +289,33 @@ transistor error in the table below.
      - start-up (us)
      - analog power (mW)
    * - tt
-     - 0.078 / 0.006 / 0.078
-     - 0.066 (sim run)
+     - 0.084 / 0.000 / 0.078
+     - 0.066
      - 0.72
      - 1.62
    * - ss_hot
-     - 0.060 / 0.000 / 0.054
+     - 0.060 / 0.000 / 0.060
      - not run
      - 0.77
      - 1.39
    * - ss_cold
-     - 0.066 / 0.000 / 0.066
-     - 0.060 (sim run)
+     - 0.060 / 0.000 / 0.066
+     - 0.054
      - 0.77
      - 1.33
    * - ff_cold
-     - 0.102 / 0.006 / 0.102
+     - 0.108 / 0.006 / 0.108
      - not run
      - 0.67
      - 1.90
 
-In the CI run every corner converted -0.5, 0 and +0.5 FS. The late start at
-ff_cold with 0 FS, in which CLK starts and RST_N is released 50 ns after a
-100 ns supply ramp (row ``mod_late_start``), and the off-grid input were still
-running when that run's figures were read. Their figures come from ``signoff sim
-signoff/firsigma.toml mod_dc`` runs of this change on 2026-12-22, one corner
-each (the sim run): the late start gave 0.006 % FS with start-up in 0.62 us,
-every one of its 150 phase-2 checks passed and SEL settled 1.23 ns before p2;
--0.4375 FS gave 0.066 % FS at tt and 0.060 % FS at ss_cold. The same runs also
-converted -0.4375 FS after the late start, at 0.036 % FS (tt) and 0.024 % FS
-(ss_cold). The off-grid input is held at tt and ss_cold only, to keep CI's
-time. In every phase 2 after start-up the
+In the CI run every corner converted every input. The late start at ff_cold
+with 0 FS, in which CLK starts and RST_N is released 50 ns after a 100 ns
+supply ramp (row ``mod_late_start``), gave 0.000 % FS with start-up in
+0.62 us, every one of its 144 phase-2 checks passed and SEL settled 1.10 ns
+before p2. In the twelve runs of -0.5, 0 and +0.5 FS SEL settled 1.09 ns
+(ff_cold) to 2.07 ns (ss_hot) before p2. The off-grid input is held at tt and
+ss_cold only, to keep CI's time. In every phase 2 after start-up the
 bench compares the count of selected elements with the thermometer count and
 fails on any difference, and it fails on any SEL edge while p2 is high. It
 prints how long SEL settled before p2 rose as select_lead_ns. The scrambler runs in the loop with a
@@ -614,8 +610,8 @@ Settling, offset, switches, device voltages
    * - int1 settling to 0.1 % of a full DAC step (ns, int1_settle)
      - 20
      - not run
-     - 16.2
-     - 16.9
+     - 15.9
+     - 17.0
      - not run
    * - comparator offset sigma at its input, 30 samples (mV, comp_offset)
      - 5, target 1.2

@@ -703,13 +703,11 @@ point of the clock as the tt stop at +0.5 FS above (5.575 us). A rerun of that
 deck with every node saved stopped at the same time, with the strobe rising and
 all eight comparators' evaluate nodes (``enb``) falling at 13 V/ns and their
 tails rising: a second place, at the strobe rather than at the stretch, and not
-reached by a longer step. The step limit is therefore no cure, and mod_dc is
-back at the default control with the 2 ns limit, whose runs converted every
-locked input in the CI run of 2026-12-21. No whole-loop setting found here both
-holds and saves CPU, so the fifteen whole runs still take the CI run past its
-120 minutes. A looser step control once moved the mean code by 0.74 % FS
-(xtrtol 7, above), so any setting found later has to be judged on the codes of
-whole runs as well as on whether they finish.
+reached by a longer step. The step limit was therefore no cure, and mod_dc went
+back to the default control with the 2 ns limit, whose runs converted every
+locked input in the CI run of 2026-12-21. A looser step control once moved the
+mean code by 0.74 % FS (xtrtol 7, above), so a setting has to be judged on the
+codes of whole runs as well as on whether they finish.
 
 A milder floor, ``.option chgtol=3e-14``, cut the Newton iterations of 30
 clocks at tt from 54932 to 41017 (2e-14: 46258), but in a ``signoff run
@@ -724,3 +722,63 @@ in PSP103's evaluation, 8 % in its Jacobian and right-hand-side loading and
 count times Newton iterations; of about 377 accepted timepoints a
 clock at the default control, some 20 fall outside the edges of CLK, the
 strobe and the two phase changes.
+
+The stretch is now built from gates, and the charge floor holds. A 1 aF
+capacitor from every node to ground (``.options cshunt=1e-18``) took the
+ff_cold run at 0 FS past its stop at 0.278 us with chgtol 3e-14, but a CI run
+with both (commit eee5bde, 2026-12-22, stopped by hand) still lost six of its
+first twelve whole runs: ff_cold at -0.5 FS at 1.678 us, ss_cold at -0.5, 0 and
++0.5 FS at 0.530, 3.130 and 5.980 us, and ss_hot at 0 and +0.5 FS at 0.431 and
+3.581 us. Each stop lay 2.8 to 5.6 ns after CLK fell, about where ``sb``
+crosses its inverter at that corner (taken from the clock generator's timing,
+not read from those runs). Ideal resistors in place of the stretch's rppd
+alone, or of the two phase-release rppd alone, each took the ss_hot stop past
+in 0.6 us decks, so these short decks could not name the part. The RC stretch
+(29 kohm and 100 fF) was then replaced by six more long-channel inverters and a
+NOR of the delayed CLK with their output, so that ``sb`` falls with the delayed
+CLK and rises, with a sharp edge, once the six gates have passed its fall.
+Every one of the fifteen whole runs then ran to its end with chgtol 3e-14 and
+the 1 aF capacitors, in the CI runs of commits cf365cf and bfcc7e5
+(2026-12-22). The gate stretch follows the gates' speed over the corners, as
+the logic's clock-to-select delay does, where the RC did not. In the second run
+SEL led p2 by 1.09 ns (ff_cold) to 2.07 ns (ss_hot), and phase 2 lasted
+20.8 ns at ss_hot. A deck of the clock generator alone with lumped phase loads
+gives phase 2 at ss_hot 0.8 ns shorter than with the RC stretch, and at ff_cold
+the same length.
+
+In the first of those runs the NOR took the last slow gate's output on the
+PMOS next to ``sb``. The falling ``sb`` coupled through that PMOS into the weak
+gate's output and pulled it 0.5 V below ground, so the clock generator's
+largest terminal voltage at ff_cold rose from 1.669 to 1.825 V (soa). The slow
+line now drives the PMOS at the rail, and the second run read 1.669 V again.
+
+Over 30 clocks at tt (0.5 FS, the RC stretch, run alone beside other work on
+2026-12-22) the Newton iterations were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - iterations
+     - CPU
+   * - default control
+     - 56384
+     - 250 s
+   * - 1 aF on every node
+     - 56363
+     - 214 s
+   * - 1 aF and chgtol 3e-14
+     - 42758
+     - 161 s
+   * - 1 aF and chgtol 1e-13
+     - stopped at 1.325 us, at the strobe
+     - 105 s
+   * - 1 aF and xtrtol 7
+     - 26178
+     - 100 s
+
+mod_dc uses chgtol 3e-14 with the 1 aF capacitors, and 154 clocks in place of
+160, which still leaves the window its 128 codes for a start-up of up to
+0.94 us. xtrtol 7 is not used, because it once moved the mean code by
+0.74 % FS, and chgtol 1e-13 is not, because it still stops at the strobe.
+

@@ -37,16 +37,16 @@ loads, simulated in ngspice with the PDK's models, except the row marked
 extracted, which comes from int1's drawn layout in its own configuration. The
 SNDR rows come from the real-number model with the block parameters of the
 same corner's schematic. Unless a row says otherwise, the figures come from
-the clean-clone CI run of `signoff run` on 2026-12-21 (the run named "CI run"
+the clean-clone CI run of `signoff run` on 2026-12-22 (the run named "CI run"
 below). The datasheet (`doc/datasheet.rst`) gives the full tables.
 
 | figure | limit | result (worst corner, margin) | source, run |
 |---|---|---|---|
-| sinc2 mean error of 128 codes, -0.5, 0, +0.5 FS | 0.5 % FS | 0.078 / 0.006 / 0.078 at tt, worst 0.102 at ff_cold -0.5 and +0.5 FS (0.40 margin); every corner converted every input in the CI run | schematic, mod_dc, CI run |
-| the same at 0 FS after a late start (CLK and RST_N 50 ns after a 100 ns ramp), ff_cold | 0.5 % FS | 0.006 (0.494 margin); 0 of 150 phase-2 checks failed, no SEL edge in p2, SEL 1.23 ns before p2, start-up 0.62 us | schematic, mod_dc, sim run |
-| phase-2 checks with a selected count other than the thermometer's, and SEL edges in p2, the twelve runs of -0.5, 0 and +0.5 FS | 0, 0 | 0, 0; SEL settles 1.23 ns or more before p2 | schematic, mod_dc, CI run |
-| the same at -0.4375 FS, off the DAC levels, tt and ss_cold (held there for CI time) | 0.5 % FS | 0.066 at tt (0.434 margin), 0.060 at ss_cold; the model decodes -1.75 codes exactly, so model_diff is the same | schematic, mod_dc, sim run |
-| transistors against the model, sinc2 mean of 128 codes, the same inputs | 0.5 % FS | worst 0.102 at ff_cold -0.5 and +0.5 FS; the model decodes every input exactly, so each difference is the transistor error | schematic and model, mod_dc, CI run |
+| sinc2 mean error of 128 codes, -0.5, 0, +0.5 FS | 0.5 % FS | 0.084 / 0.000 / 0.078 at tt, worst 0.108 at ff_cold -0.5 and +0.5 FS (0.39 margin); every corner converted every input | schematic, mod_dc, CI run |
+| the same at 0 FS after a late start (CLK and RST_N 50 ns after a 100 ns ramp), ff_cold | 0.5 % FS | 0.000 (0.5 margin); 0 of 144 phase-2 checks failed, no SEL edge in p2, SEL 1.10 ns before p2, start-up 0.62 us | schematic, mod_dc, CI run |
+| phase-2 checks with a selected count other than the thermometer's, and SEL edges in p2, the twelve runs of -0.5, 0 and +0.5 FS | 0, 0 | 0, 0; SEL settles 1.09 ns (ff_cold) to 2.07 ns (ss_hot) before p2 | schematic, mod_dc, CI run |
+| the same at -0.4375 FS, off the DAC levels, tt and ss_cold (held there for CI time) | 0.5 % FS | 0.066 at tt (0.434 margin), 0.054 at ss_cold; the model decodes -1.75 codes exactly, so model_diff is the same | schematic, mod_dc, CI run |
+| transistors against the model, sinc2 mean of 128 codes, the same inputs | 0.5 % FS | worst 0.108 at ff_cold -0.5 and +0.5 FS; the model decodes every input exactly, so each difference is the transistor error | schematic and model, mod_dc, CI run |
 | start-up (integrators' CM within 30 mV) | 2 us | 0.77 us at ss_hot and ss_cold (1.23 us margin), 0.72 us at tt, 0.67 us at ff_cold | schematic, mod_dc, CI run |
 | analog power at 1.2 V, tt | 3.2 mW | 1.62 mW (1.58 mW margin) | schematic, mod_dc, CI run |
 | int1 phase margin, differential / CM, phase 2 | 60 deg | 72.1 (ff_cold) / 83.0 (tt) deg | schematic, int1_ac, CI run |
@@ -55,7 +55,7 @@ below). The datasheet (`doc/datasheet.rst`) gives the full tables.
 | OTA1 DC gain in place (stretch, ss_cold) | 55 dB | 52.9 dB at ss_cold (49.1 to 53.7 over corners), missed | schematic, int1_ac, CI run |
 | int2 phase margin, differential / CM, phase 2 | 60 deg | 77.3 (ff_cold) / 91.9 (ff_cold) deg | schematic, int2_ac, CI run |
 | int2 phase margin, differential / CM, phase 1 | 60 deg | 70.5 (ss_cold) / 82.4 (ss_cold) deg | schematic, int2_ac, CI run |
-| int1 settling to 0.1 % of a full DAC step | 20 ns | 16.9 ns at ss_cold (3.1 ns margin), 16.2 ns at ss_hot | schematic, int1_settle, CI run |
+| int1 settling to 0.1 % of a full DAC step | 20 ns | 17.0 ns at ss_cold (3.0 ns margin), 15.9 ns at ss_hot | schematic, int1_settle, CI run |
 | comparator offset sigma at its input, 30 samples at tt | 5 mV (1.2 mV target) | 1.14 mV (3.86 mV margin, 0.06 mV inside the target) | schematic, comp_offset, CI run |
 | input-referred in-band noise at 125 C, an estimate | 100 uVrms | 54.5 uVrms at ff_cold (45.5 uV margin), 52.6 to 53.2 elsewhere | schematic estimate, noise, CI run |
 | SNDR at -3 dBFS, 0.5 % RMS element errors, after 2^22 clocks of correction | 60 dB (62 stretch) | 63.06 dB at tt (3.06 margin), 63.13 to 63.44 elsewhere; 58.9 to 59.2 dB before correction | model, model_sndr, CI run |
@@ -65,22 +65,15 @@ below). The datasheet (`doc/datasheet.rst`) gives the full tables.
 | scrambler and calibration logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL around the model in Icarus, logic_tb, CI run |
 | dac_cal routed: violations, setup slack (slow), hold slack (fast), decision to select (slow) | 0, 0, 0, 5 ns | 0, 0.33 ns, 0.097 ns, 4.47 ns; 12,700 cells, core 0.381 mm2 | OpenROAD flow, flow, CI run |
 
-The CI run is `bash .ci/run` on a clean clone of commit 48bd72b on 2026-12-21,
-with an empty HOME, started at 21:09. The figures above come from the runs it
-had finished by 23:45; the three runs of the project's own whole-modulator rows
-(the off-grid input at tt and ss_cold and the late start) were still running
-after 155 minutes of wall time on 8 cores, so that run's verdict and total time
-are not recorded. The circuits, the model, the logic and the benches' decks are
-the same in this change; it differs in comments and in the bench decoder's
-shared crossing search, which gave the same figures as before on a record of
-that run. The rows marked "sim run" come from `signoff sim` runs of this change
-on 2026-12-22, one bench at one corner.
-
-**CI time is not met.** No clean-clone CI run of this change has ended within
-the 120 minutes that CI has: the fifteen whole-modulator runs of 160 clocks take
-longer than that at the default step control. Two CI runs with a looser charge
-floor (2026-12-22) were stopped once their whole-modulator runs stopped on
-"timestep too small"; `doc/failures.rst` records them and the settings tried.
+The CI run is `bash .ci/run` on a clean clone of commit bfcc7e5 on 2026-12-22,
+with an empty HOME, started at 18:37 on 8 cores. It ended in 3618 s of wall
+time with 24320 s of CPU, with SIGNOFF OPEN for `signoff/firsigma.toml` (its
+one failure, device_voltage, is on the pending list) and SIGNOFF PASS for
+`signoff/int1.toml`. The fifteen whole-modulator runs of 154 clocks took 16
+to 19 minutes of transient each, at three times ngspice's default charge floor, with 1 aF
+from every node to ground, which together save about a quarter of the Newton
+iterations. CI's 120 minutes are met on this machine, and the aim of 30
+minutes is not.
 
 ## Running it
 
