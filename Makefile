@@ -5,7 +5,7 @@ VIN_FS ?= 0.5
 CORNER ?= tt
 ROOT := $(CURDIR)
 
-.PHONY: all setup cosim logic dc noise-check test clean crossed mismatch layout model-plots model-long flow
+.PHONY: all setup cosim logic dc noise-check test clean crossed mismatch reset-recovery layout model-plots model-long flow
 
 all: cosim
 
@@ -83,6 +83,12 @@ crossed:
 mismatch: setup
 	signoff sim benches/mismatch.toml mod_dc --out build/mismatch -j 6 > build/mismatch.log 2>&1; status=$$?; \
 	tail -n 20 build/mismatch.log; exit $$status
+
+# the whole modulator leaving reset with an OTA1 offset and with RST_N before CLK, outside CI;
+# results in build/reset_recovery
+reset-recovery: setup
+	signoff sim benches/reset.toml mod_dc --out build/reset_recovery -j 4 > build/reset_recovery.log 2>&1; \
+	status=$$?; tail -n 20 build/reset_recovery.log; exit $$status
 
 # spectra and element estimates of the model at tt, into doc/img
 model-plots: setup

@@ -209,6 +209,16 @@ XMT2 topn p1e vcmi vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 XMT3 topp p2 sump vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; about 200 ohm, 0.2 ns with the unit caps
 XMT4 topn p2 sumn vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; about 200 ohm, 0.2 ns with the unit caps
 
+* reset
+* While rst_n is low the summing nodes are held at vcmi and the outputs are shorted together, so
+* the OTA keeps a closed loop through the short and leaves reset with x1 near zero whatever its offset.
+XRI1 rst rst_n vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
+XRI2 rst rst_n vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
+XRH1 sump rst vcmi vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrow, no Vds once running
+XRH2 sumn rst vcmi vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrow, no Vds once running
+XRS1 x1p rst x1n vssa sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; long channel for mid-rail, 3.5 kohm at ss_cold
+XRS2 x1p rst_n x1n vdda sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long channel for mid-rail, 3.5 kohm at ss_cold
+
 * integrating caps, sixteen DAC units a side (2 pF), drawn in the DAC units' common-centroid array
 XCIP1 sump x1p cap_cmim w=9.075u l=9.075u ; the DAC unit, so k1 is a ratio of units
 XCIP2 sump x1p cap_cmim w=9.075u l=9.075u
@@ -254,6 +264,7 @@ XCW7 p1 vssa cparasitic c=30f
 XCW8 p1b vssa cparasitic c=30f
 XCW9 p1e vssa cparasitic c=20f
 XCW10 p2 vssa cparasitic c=50f
+XCW11 rst vssa cparasitic c=10f
 .ends int1sc
 
 * first integrator

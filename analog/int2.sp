@@ -126,6 +126,14 @@ xssp tpp p2 sump vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xsrn tpn p1e vcmi vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; near ground, 0.5 kohm at ss_cold
 xssn tpn p2 sumn vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.5 kohm at ss_cold, in the loop
 
+* reset: summing nodes held at vcmi, outputs shorted
+xrsi1 rst rst_n vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
+xrsi2 rst rst_n vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
+xrsh1 sump rst vcmi vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrow, no Vds once running
+xrsh2 sumn rst vcmi vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrow, no Vds once running
+xrss1 x2p rst x2n vssa sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; long channel for mid-rail, 3.5 kohm at ss_cold
+xrss2 x2p rst_n x2n vdda sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long channel for mid-rail, 3.5 kohm at ss_cold
+
 * wire loads
 xcwsump sump vssa cparasitic c=5f
 xcwsumn sumn vssa cparasitic c=5f
@@ -138,6 +146,7 @@ xcwp1b p1b vssa cparasitic c=10f
 xcwp1e p1e vssa cparasitic c=5f
 xcwp2 p2 vssa cparasitic c=10f
 xcwp2b p2b vssa cparasitic c=10f
+xcwrst rst vssa cparasitic c=10f
 .ends
 
 .subckt int2 x1p x1n vcm vcmi x2p x2n p1 p1b p1e p1eb p2 p2b p2e p2eb ib rst_n vdda vssa

@@ -22,7 +22,7 @@ SIGNALS = ["v(clk)", "v(t7)", "v(t6)", "v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1
            "v(vdda)", "i(vsupply)", "v(vrefp)", "i(vrefp_source)", "v(vrefn)", "i(vrefn_source)",
            "i(vcm_source)", "v(ibias)", "i(vibias_meter)", "v(xdut.p2)",
            "v(xdut.sel7)", "v(xdut.sel6)", "v(xdut.sel5)", "v(xdut.sel4)",
-           "v(xdut.sel3)", "v(xdut.sel2)", "v(xdut.sel1)", "v(xdut.sel0)"]
+           "v(xdut.sel3)", "v(xdut.sel2)", "v(xdut.sel1)", "v(xdut.sel0)", "v(rst_n)"]
 
 # Clock-to-select time of the logic at each process corner, without the bridges' 0.2 ns. At the
 # slow corners the two make up the 3.2 ns that the flow's constraints allow from clkl's fall,
@@ -31,11 +31,13 @@ SIGNALS = ["v(clk)", "v(t7)", "v(t6)", "v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1
 # own fast-to-slow ratio, 0.42, and about 0.65 between.
 LOGIC_DELAY = {"ss": 3.0e-9, "tt": 1.9e-9, "ff": 1.15e-9}
 
-# Two start-ups. The default runs CLK from t = 0 through the supply ramp and releases RST_N
+# Three start-ups. The default runs CLK from t = 0 through the supply ramp and releases RST_N
 # after six CLK rises. The late start ramps everything faster, starts CLK 50 ns after the ramp
 # and releases RST_N at its first rise, with stiffer references and a lighter VCM, the case in
-# which the select path once lost its events at ff_cold. Both keep the 2 ns step limit, with
-# which that lock came back as well, because a 0.2 ns limit costs half as much CPU again.
+# which the select path once lost its events at ff_cold. The early release lets RST_N go at the
+# end of that ramp and starts CLK 150 ns later, so both integrators leave reset with no clock.
+# All keep the 2 ns step limit, with which that lock came back as well, because a 0.2 ns limit
+# costs half as much CPU again.
 STIMULI = {
     0: {"ramp": 200e-9, "clock_delay": 0.0, "clock_edge": 100e-12, "clock_source": 50,
         "reset": 300e-9, "reset_source": 50, "reset_clocks": 6, "ref_source": 10, "ref_cap": "1n",
@@ -43,7 +45,19 @@ STIMULI = {
     1: {"ramp": 100e-9, "clock_delay": 150e-9, "clock_edge": 300e-12, "clock_source": 50,
         "reset": 150e-9, "reset_source": 1000, "reset_clocks": 0, "ref_source": 5, "ref_cap": "1n",
         "vcm_source": 10, "vcm_cap": "100p", "input_source": 100, "tran": "tran 0.2n {stop} 0 2n"},
+    2: {"ramp": 100e-9, "clock_delay": 250e-9, "clock_edge": 300e-12, "clock_source": 50,
+        "reset": 100e-9, "reset_source": 1000, "reset_clocks": 0, "ref_source": 5, "ref_cap": "1n",
+        "vcm_source": 10, "vcm_cap": "100p", "input_source": 100, "tran": "tran 0.2n {stop} 0 2n"},
 }
+START_NAMES = {"0": 0, "0.0": 0, "1": 1, "1.0": 1}
+
+# the integrators' differential state is read this long before RST_N rises
+RELEASE_LEAD = 1e-9
+
+# An OTA1 input offset for the reset-recovery runs goes in series with its inverting input.
+OTA1_LINE = "xota sumn sump x1p x1n vcm p1 p1b p2 p2b ib vdda vssa ota1"
+OTA1_OFFSET_LINES = ("xota sumn sump_offset x1p x1n vcm p1 p1b p2 p2b ib vdda vssa ota1\n"
+                     "voffset sump_offset sump dc {offset}\n")
 
 DECK = """* mod_dc: firsigma converting vin_fs = {vin_fs}
 .include {header}
@@ -108,12 +122,23 @@ def save_name(signal: str) -> str:
     return name if kind == "v" else name + "#branch"
 
 
-def write_deck(work: Path, vin_fs: float, vdd: float, vddd: float, stimulus: dict, logic_delay: float) -> Path:
+def offset_netlist(work: Path, netlist: Path, offset_v: float) -> Path:
+    """A copy of the cells with offset_v in series with OTA1's inverting input."""
+    text = netlist.read_text()
+    if text.count(OTA1_LINE) != 1:
+        raise BenchError(f"{netlist.name} does not hold OTA1's instance line exactly once")
+    copy = work / "cells_ota1_offset.spice"
+    copy.write_text(text.replace(OTA1_LINE + "\n", OTA1_OFFSET_LINES.format(offset=offset_v)))
+    return copy
+
+
+def write_deck(work: Path, netlist: Path, vin_fs: float, vdd: float, vddd: float, stimulus: dict,
+               logic_delay: float) -> Path:
     deck = work / "mod_dc.sp"
     stop = stimulus["clock_delay"] + CLOCKS * CLOCK_PERIOD
     fields = {key: value for key, value in stimulus.items() if key != "tran"}
     deck.write_text(DECK.format(
-        vin_fs=vin_fs, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        vin_fs=vin_fs, header=os.environ["SIGNOFF_HEADER"], netlist=netlist,
         root=ROOT, vdd=vdd, vddd=vddd, vinp=0.6 + 0.3 * vin_fs, vinn=0.6 - 0.3 * vin_fs,
         clock_high=CLOCK_PERIOD / 2 - stimulus["clock_edge"], reset_edge=stimulus["reset"] + 100e-12,
         saves=" ".join(save_name(signal) for signal in SIGNALS), tran=stimulus["tran"].format(stop=stop),
@@ -140,9 +165,16 @@ def main() -> None:
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
     late_start = os.environ.get("SIGNOFF_LATE_START", "0")
-    if late_start not in ("0", "1", "0.0", "1.0"):
-        raise BenchError(f"late_start = {late_start}, where 0 and 1 are the start-ups")
-    stimulus = STIMULI[int(float(late_start))]
+    early_release = os.environ.get("SIGNOFF_EARLY_RELEASE", "0")
+    if late_start not in ("0", "1", "0.0", "1.0") or early_release not in ("0", "1", "0.0", "1.0"):
+        raise BenchError(f"late_start = {late_start} and early_release = {early_release}, where each is 0 or 1")
+    if START_NAMES[late_start] and START_NAMES[early_release]:
+        raise BenchError("late_start and early_release are two different start-ups")
+    stimulus = STIMULI[START_NAMES[late_start] + 2 * START_NAMES[early_release]]
+    try:
+        ota1_offset = float(os.environ.get("SIGNOFF_OTA1_OFFSET_MV", "0")) * 1e-3
+    except ValueError as error:
+        raise BenchError(f"ota1_offset_mv is not a number: {error}") from error
     process = os.environ.get("SIGNOFF_PROCESS", "")
     if process not in LOGIC_DELAY:
         raise BenchError(f"no logic delay for process corner '{process}'")
@@ -151,7 +183,10 @@ def main() -> None:
 
     work = run_dir("mod_dc")
     shutil.copy(COSIM_LIBRARY, work / COSIM_LIBRARY.name)
-    deck = write_deck(work, vin_fs, vdd, vddd, stimulus, LOGIC_DELAY[process])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    if ota1_offset:
+        netlist = offset_netlist(work, netlist, ota1_offset)
+    deck = write_deck(work, netlist, vin_fs, vdd, vddd, stimulus, LOGIC_DELAY[process])
     log = run(["ngspice", "-b", deck.name], work, "ngspice.log")
     if "Error" in log and "No. of Data Rows" not in log:
         raise BenchError("ngspice reported an error; see ngspice.log")
@@ -169,6 +204,12 @@ def main() -> None:
         raise BenchError("the integrators' common mode never held within 30 mV of VCM")
 
     first = decode.window_start(sample_times, startup, CLOCK_PERIOD)
+
+    # both integrators leave reset near zero
+    for name, plus, minus in (("x1", "v(x1p)", "v(x1n)"), ("x2", "v(x2p)", "v(x2n)")):
+        state = decode.state_at_release(time, wave["v(rst_n)"], wave[plus], wave[minus], vddd / 2, RELEASE_LEAD)
+        print(f"{name}_at_release_signed_mv = {state * 1e3:.2f}")
+        print(f"{name}_at_release_mv = {abs(state) * 1e3:.2f}")
 
     # every phase 2 after start-up selects as many elements as the thermometer holds
     selects = [wave[f"v(xdut.sel{k})"] for k in range(7, -1, -1)]

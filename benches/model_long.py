@@ -161,11 +161,16 @@ def main() -> None:
     skipped = dc_rows[dc_rows[:, 4] == 1, 0]
     if np.any((dc_rows[:, 3] == 1) == (dc_rows[:, 4] == 1)):
         raise BenchError("a DC run ended its first block neither updated nor skipped")
+    # the same DC input over a block four times longer, skipped or updated alike
     _, rows = results["dc_long_block"]
-    _, long_block_estimate = model.last_estimate(rows, 2 ** DC_LONG_BLOCK_LOG2 + 2 * RECORD_MARGIN)
-    short_block = dc_rows[np.isclose(dc_rows[:, 0], DC_LONG_BLOCK_FS), 5]
-    if len(short_block) != 1 or not np.isfinite(short_block[0]):
-        raise BenchError(f"no estimate after one block at {DC_LONG_BLOCK_FS} FS")
+    long_ends = rows[((rows[:, 1] == 1) | (rows[:, 2] == 1)) & (rows[:, 0] < 2 ** DC_LONG_BLOCK_LOG2 + 2 * RECORD_MARGIN)]
+    if len(long_ends) == 0:
+        raise BenchError(f"the 2^{DC_LONG_BLOCK_LOG2} block at {DC_LONG_BLOCK_FS} FS ended neither updated nor skipped")
+    long_block_skipped = bool(long_ends[-1, 2] == 1)
+    short_block = dc_rows[np.isclose(dc_rows[:, 0], DC_LONG_BLOCK_FS)]
+    if len(short_block) != 1:
+        raise BenchError(f"no DC run at {DC_LONG_BLOCK_FS} FS")
+    short_block_skipped = bool(short_block[0, 4] == 1)
 
     # convergence against block length
     block_rows = []
@@ -225,8 +230,13 @@ def main() -> None:
         print(f"dc_skipped_above_fs = {skipped[skipped > 0].min():.3f}")
     print(f"dc_estimate_error_worst_pct = {np.nanmax(dc_rows[:, 5]):.5f}")
     print(f"dc_long_block_input_fs = {DC_LONG_BLOCK_FS}")
-    print(f"dc_long_block_estimate_error_k{BLOCK_LOG2}_pct = {short_block[0]:.5f}")
-    print(f"dc_long_block_estimate_error_k{DC_LONG_BLOCK_LOG2}_pct = {100 * estimate_error(long_block_estimate):.5f}")
+    print(f"dc_long_block_skipped_k{BLOCK_LOG2} = {int(short_block_skipped)}")
+    print(f"dc_long_block_skipped_k{DC_LONG_BLOCK_LOG2} = {int(long_block_skipped)}")
+    if not short_block_skipped:
+        print(f"dc_long_block_estimate_error_k{BLOCK_LOG2}_pct = {short_block[0, 5]:.5f}")
+    if not long_block_skipped:
+        _, long_block_estimate = model.last_estimate(rows, 2 ** DC_LONG_BLOCK_LOG2 + 2 * RECORD_MARGIN)
+        print(f"dc_long_block_estimate_error_k{DC_LONG_BLOCK_LOG2}_pct = {100 * estimate_error(long_block_estimate):.5f}")
 
     for block_log, count, first, rms, expected, sndr in block_rows:
         tag = f"k{int(block_log)}"

@@ -43,6 +43,14 @@ clocks, removes the cross-correlation that the butterfly leaves between
 elements, and adds ETF sum e^_i n_i back to the code, so DOUT = v + ETF sum
 e^_i n_i. Calibration_ below gives the details.
 
+While RST_N is low, each integrator's summing nodes are held at VCMI and its
+two outputs are shorted together by a long-channel transmission gate. The
+CMFB keeps their common mode at VCM meanwhile, and the OTAs stay in a closed
+loop, so an OTA offset cannot drive an output to a rail. Both integrators
+leave reset near zero, and the loop starts from there whether CLK is already
+running or starts later. The same pin resets the scrambler and the
+calibration.
+
 Pins
 ----
 
@@ -75,8 +83,7 @@ Pins
      - 1.08 to 1.32 V logic supply
    * - RST_N
      - in
-     - logic reset, active low (it also reaches both integrators, where
-       nothing acts on it yet)
+     - reset, active low, of the logic and of both integrators
    * - CODE[3:0]
      - out
      - raw code 0 to 8, registered on the logic clock
@@ -128,13 +135,14 @@ Blocks
      - Contents
    * - int1
      - OTA1 (folded cascode, PMOS input, switched-capacitor CMFB), 8 unit caps
-       of 125 fF per side, Cint1 of 2 pF per side in two halves, top-plate
-       and reference switches, DAC drivers, and one bootstrap circuit per side
-       shared by its eight input switches
+       of 125 fF per side, Cint1 of 2 pF per side as sixteen of the same
+       units, top-plate and reference switches, DAC drivers, one bootstrap
+       circuit per side shared by its eight input switches, and the reset
+       switches
    * - int2
      - OTA2 (folded cascode, PMOS input, switched-capacitor CMFB), Cs2 of
        0.5 pF and Cint2 of 0.25 pF per side, long-channel transmission gates
-       on x1
+       on x1, and the reset switches
    * - quantizer
      - 16-segment rppd ladder, eight passive adders (1:4:1:1 of 20 fF), and
        eight comparators, each a resistor-loaded preamplifier, a PMOS-input
@@ -355,6 +363,52 @@ around the level more often than the other samples' do. Its cause was not
 traced further. Start-up took 0.67 to 0.72 us and power 1.60 to 1.64 mW over the six
 runs.
 
+Leaving reset (make reset-recovery)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make reset-recovery`` runs the mod_dc testbench at -0.4375 FS at ss_cold
+and ff_cold in two stressed start-ups, outside CI. In the first, 2 mV stands
+in series with OTA1's inverting input and CLK runs through reset as in CI. In
+the second, RST_N rises at the end of a 100 ns supply ramp and CLK starts
+150 ns later. The testbench reads each integrator's differential output 1 ns
+before RST_N rises. Held without the output short, the same 2 mV would leave
+x1 0.17 to 0.29 V off at that moment. The figures are from the schematic, in
+the run of 2026-12-23 (``benches/reset.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start-up
+     - Corner
+     - x1, x2 at release (mV)
+     - start-up (us)
+     - error (% FS)
+   * - 2 mV at OTA1's input
+     - ss_cold
+     - -33.4, 0.0
+     - 0.72
+     - 0.403
+   * - 2 mV at OTA1's input
+     - ff_cold
+     - -9.9, 0.0
+     - 0.67
+     - 0.439
+   * - RST_N 150 ns before CLK
+     - ss_cold
+     - 2.1, 0.0
+     - 0.77
+     - 0.018
+   * - RST_N 150 ns before CLK
+     - ff_cold
+     - 0.1, 0.0
+     - 0.62
+     - 0.054
+
+Every run passed each select check after start-up and saw no SEL edge in
+phase 2. With the offset, about 0.33 % FS of each error is the 2 mV itself,
+referred to the 0.6 V full scale. The output short is weakest at ss_cold,
+where OTA1's output current through it leaves x1 at -33 mV.
+
 SNDR with calibration (model_sndr)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -482,8 +536,8 @@ sequential divisions and an inverse transform give the eight estimates.
    * - estimates
      - 13 bits in 2^-16 of an element, clamped to ±4 % (±2621)
    * - skip
-     - a block whose total energy is under 2^22 (r(0) under K/64) keeps the
-       previous estimates
+     - a block whose total energy is under 80 K (r(0) under 1.25 K, a DC
+       input beyond about 0.79 FS) keeps the previous estimates
    * - correction
      - DOUT = 4096 (c - 4) + round((2 S(k-1) - S(k-2)) / 128), with
        S = sum_i e^_i (8 b_i - c), registered with CODE and no extra latency

@@ -78,9 +78,12 @@ the finding.
        elements, every decorrelated signal is zero, and the normalising
        division is 0 by 0.
      - Skip the update when r(0) is below K/64, keep the last estimates and
-       clamp them to 4 %.
+       clamp them to 4 %. The threshold later rose to 1.25 K, because a DC
+       block beyond about 0.79 FS overloads the quantizer and biases the
+       estimates (failure notes).
      - ``logic_tb``, whose block parked at +FS is skipped and keeps its
-       estimates.
+       estimates; a unit test of the threshold at 0.7 and 0.85 FS;
+       ``make model-long`` for the DC sweep.
    * - R7
      - moderate
      - ETF was written without its minus sign, so an estimator built on it
@@ -157,10 +160,11 @@ says otherwise.
        for about six clocks.
      - The scrambler registers the thermometer code on the falling edge of
        the logic clock, which a gate chain places after the slowest
-       decision, so SEL changes once a clock. The summing-node hold and
-       output shorts in reset are not in the circuit.
+       decision, so SEL changes once a clock. While RST_N is low each
+       integrator's summing nodes are held at VCMI and its outputs are
+       shorted together.
      - ``mod_dc``, which fails a phase 2 with a selected count unequal to
-       the thermometer's; pending row ``integrator_reset``.
+       the thermometer's; ``make reset-recovery``.
    * - C2
      - serious
      - -0.5, 0 and +0.5 FS are exact DAC levels, so a loop with both
@@ -307,7 +311,9 @@ says otherwise.
      - Holding only the summing nodes at VCMI in reset leaves both OTAs
        open loop, so an OTA1 offset near 0.8 mV puts x1 0.17 to 0.29 V off
        at release.
-     - Not in yet: the output shorts and summing-node holds were built with
-       the C1 fix and recovered in partial runs with an OTA1 offset and with
-       RST_N released before the clock, but neither run finished.
-     - Pending row ``integrator_reset``.
+     - The summing nodes are held at VCMI and each integrator's outputs are
+       shorted by a long-channel transmission gate while RST_N is low. With
+       2 mV in series with OTA1's input, x1 leaves reset at -33 mV (ss_cold)
+       and -10 mV (ff_cold).
+     - ``make reset-recovery``: 2 mV at OTA1's input, and RST_N released
+       150 ns before CLK starts, at ss_cold and ff_cold.

@@ -649,20 +649,63 @@ schematic. The delay nodes still carry about four times
 their gate load, and at ss_cold the boosted lines come down about 2 ns into
 phase 2, after the reference switches have closed.
 
+int1 extracted: clocks beside OTA1's bias nodes after the reset switches
+------------------------------------------------------------------------
+Six reset devices in the row moved every device after them, and the channel
+packs its unshielded nets by span, so most lanes got new neighbours. On the
+new extraction p1 and p1b ran beside the sink reference (19 and 24 fF) and p1b
+beside the NMOS cascode bias (23 fF), where the old drawing had 18 fF from p1
+to that bias. int1_ac stopped at tt because the settled output common mode in
+phase 1 was 8.8 mV from VCM, against its 5 mV. The sink reference and both
+cascode biases now run between shields like the CMFB's nodes. Phase 1 then
+settles 2.1 to 3.4 mV from VCM over the four corners, against 1.1 mV at most
+before the reset devices. The same error remained with the fold nodes, the top
+sources' drains and the tail shielded as well, so it does not come from a
+clock next to the OTA, and its cause is not traced. The shielded nets' own
+capacitance to ground rose by 1 to 14 fF (x1 by 13 and 14 fF). Moving the
+output short between the output cascodes took only 4 fF off x1p and settled
+0.2 ns slower at ss_cold (19.22 against 19.02 ns), so it stays with the other
+reset devices.
+
 Calibration: biased estimates from a block parked near full scale
 -----------------------------------------------------------------
 With a DC input between 0.8 and 0.95 FS (either sign) for a whole block, the
-energy check passes, since the loop still moves between two or three codes,
-but the estimates keep 60 to 100 % of the element errors (0.30 to 0.49 % RMS
+energy check passed, since the loop still moves between two or three codes,
+but the estimates kept 60 to 100 % of the element errors (0.30 to 0.49 % RMS
 left of 0.5 %, model at tt and ss_cold, ``make model-long``). A block four
-times longer leaves the same error at 0.9 FS, so it is a bias, not noise. The
-estimates keep their signs but come back at 30 to 60 % of their size. The
-cause is not traced. One candidate is that with only two codes in use the
-quantization error is no longer independent of the selections, so part of
-each element's error is cancelled in the code before the correlator sees it.
-This is not fixed. A DC input held there for a block replaces good estimates with
-poor ones, and the corrected SNDR after such a block has not been run. The
-item stands in the pending list as ``calibration_near_full_scale``.
+times longer left the same error at 0.9 FS, so it was a bias, not noise.
+
+The cause is quantizer overload. Near full scale the quantizer input often
+lies beyond the outermost threshold, so an element error does not reach the
+code through ETF in the next two clocks. The loop holds it in the quantization
+error for longer and hands it back at later lags (out to six or seven clocks
+at 0.9 FS, where ETF gives -2 and +1 at lags one and two). The solve assumes
+ETF, so it returns a scaled-down copy of the errors. These runs were made on
+2026-12-23 with one 2^22-clock block of the model at tt and ss_cold, the
+unchanged dac_cal and model_long's element errors, offsets and noise seeds.
+The slope of the estimates against the injected errors is about 1.0 up to
+0.75 FS and 0.33, 0.22 and 0.03 at 0.8, 0.9 and 0.95 FS. The same loop written
+in C with two extra quantizer levels on each side brought the slope at 0.8 to
+0.95 FS back to 0.84 to 1.03. The other candidates were ruled out on the same
+records. The XOR structure of the cross-correlation holds at 0.9 FS to within
+1.4 % of r(0), a full 8 x 8 solve in floating point leaves the same 0.39 %,
+the RTL agrees with a floating-point replay within 0.003 %, and no estimate
+reaches the clamp.
+
+A block's r(0) follows the DC input closely and is the same at tt and ss_cold
+within 0.1 %. It is 3.37 K at mid-scale, 1.41 K at 0.75 FS, 1.26 K at 0.78 FS,
+1.20 K at 0.79 FS and 0.61 K at 0.9 FS. A sine has 2.50 K at -3 dBFS and
+1.66 K at 0 dBFS. The skip rule therefore moved from r(0) below K/64 to r(0)
+below 1.25 K, which costs only a constant. In the same study a block now keeps
+its old estimates from 0.79 FS outward, and the largest error left by an
+updated DC block is 0.12 % at 0.78 FS. The margin of the full-scale sine over
+the threshold is a factor of 1.32. Two other rules were tried and dropped.
+Gating the sums on end codes kept no clocks at 0.9 FS and hurt 0.75 FS, and
+fitting the response over more lags was far too noisy (0.9 to 4.8 % at
+0.9 FS).
+
+Mid-scale DC inputs still over-estimate (slope 1.34 at 0 FS, 0.15 to 0.17 %
+left). No skip rule removes that, and it was not traced further.
 
 Whole modulator: a looser charge floor, and where its runs stopped
 ------------------------------------------------------------------

@@ -32,10 +32,11 @@ TOP = "int1"
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 SUPPLIES = ("vdda", "vssa")
 # nets that run between grounded Metal3 shields in the channel: the summing, top-plate and
-# output nodes, and the CMFB's floating nodes, which turn a few fF from a clock or a DAC
-# bottom plate into millivolts of output common mode
+# output nodes, the CMFB's floating nodes and OTA1's cascode biases and sink reference, which
+# turn a few fF from a clock or a DAC bottom plate into millivolts of output common mode
 SHIELDED = ("xota_cmfb", "xota_vbn", "xota_xcmfb_refap", "xota_xcmfb_refan", "xota_xcmfb_refbp",
-            "xota_xcmfb_refbn", "sump", "sumn", "xsc_topp", "xsc_topn", "x1p", "x1n")
+            "xota_xcmfb_refbn", "sump", "sumn", "xsc_topp", "xsc_topn", "x1p", "x1n",
+            "xota_xcore_nref", "xota_xcore_vbcn", "xota_xcore_vbcp")
 
 # rules used below (um)
 GRID = 0.005

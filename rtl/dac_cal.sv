@@ -37,7 +37,11 @@ module dac_cal #(
     localparam int CW = SW + 2;            // 2 S(k-1) - S(k-2)
 
     localparam logic signed [AW-1:0] LIMIT = AW'(2621);  // 4 % of an element
-    localparam logic [TW-1:0] MIN_ENERGY = TW'(1) << BLOCK_LOG2;
+    // A DC input beyond about 0.79 FS overloads the quantizer, so the loop no longer answers an
+    // element error through ETF and the block's estimates shrink toward zero. Its r(0) falls
+    // below 1.25 K there (3.4 K at mid-scale, 1.66 K for a full-scale sine), and such a block
+    // keeps the old estimates.
+    localparam logic [TW-1:0] MIN_ENERGY = TW'(80) << BLOCK_LOG2;
 
     scrambler #(.LFSR_SEED(LFSR_SEED)) scrambler (
         .clk  (clk),
@@ -234,7 +238,7 @@ module dac_cal #(
                         energy_total <= '0;
                     end
 
-                // r(0) is this total / 64, so r(0) < K/64 becomes total < K
+                // r(0) is this total / 64, so r(0) < 1.25 K becomes total < 80 K
                 TOTAL: begin
                     energy_total <= energy_total + TW'(energy_read);
                     component    <= component + 3'd1;

@@ -71,6 +71,21 @@ def test_parked_block_is_skipped_and_large_errors_clamp():
     assert estimates[0] == cal.ESTIMATE_LIMIT and estimates[1] == -cal.ESTIMATE_LIMIT
 
 
+def test_skip_rule_falls_between_0_7_and_0_85_fs():
+    # r(0) is about 1.67 K at 0.7 FS and 0.89 K at 0.85 FS, either side of 1.25 K by more than
+    # a factor of 1.3, so a threshold twice or half as large fails one of the two
+    planted = np.array([0.010, -0.005, 0.003, 0, -0.008, 0.004, 0.002, -0.006])
+    clocks = 1 << 15
+    energy = {}
+    for fs in (0.7, 0.85):
+        codes, words = cal.simulate_loop(np.full(clocks, 4 * fs), planted)
+        energy[fs] = cal.estimate(codes, cal.select_bits(words))
+    assert energy[0.7]["r"][0] / clocks == pytest.approx(1.67, abs=0.05)
+    assert energy[0.85]["r"][0] / clocks == pytest.approx(0.89, abs=0.05)
+    assert not energy[0.7]["skipped"]
+    assert energy[0.85]["skipped"] and energy[0.85]["estimates"] is None
+
+
 def test_dout_words_scale_sign_and_rounding():
     codes = np.full(4, 4)
     select = cal.select_bits([0x0F] * 4)

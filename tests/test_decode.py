@@ -51,6 +51,41 @@ def test_rising_edges_interpolate_and_ignore_falling_ones():
     assert edges == pytest.approx([0.5, 3.5])
 
 
+def test_state_at_release_takes_the_difference_just_before_the_rise():
+    time = np.linspace(0.0, 10.0, 101)
+    reset_n = np.where(time < 6.0, 0.0, 1.2)
+    plus = 0.6 + 0.01 * time
+    minus = np.full_like(time, 0.6)
+    # released between 5.9 and 6.0; 1.0 earlier the difference is near 0.049
+    assert decode.state_at_release(time, reset_n, plus, minus, 0.6, 1.0) == pytest.approx(0.0495, abs=1e-4)
+    assert decode.state_at_release(time, reset_n, minus, plus, 0.6, 1.0) == pytest.approx(-0.0495, abs=1e-4)
+    assert decode.state_at_release(time, reset_n, plus, minus, 0.6, 3.0) == pytest.approx(0.0295, abs=1e-4)
+
+
+def test_state_at_release_takes_the_first_rise_only():
+    time = np.linspace(0.0, 10.0, 101)
+    reset_n = np.where((time >= 3.0) & (time < 4.0) | (time >= 8.0), 1.2, 0.0)
+    plus = 0.1 * time
+    minus = np.zeros_like(time)
+    assert decode.state_at_release(time, reset_n, plus, minus, 0.6, 0.5) == pytest.approx(0.245, abs=1e-3)
+
+
+def test_state_at_release_rejects_no_release_and_garbled_traces():
+    time = np.linspace(0.0, 10.0, 101)
+    held = np.zeros_like(time)
+    with pytest.raises(DecodeError):
+        decode.state_at_release(time, held, held, held, 0.6, 1.0)
+    reset_n = np.where(time < 0.5, 0.0, 1.2)
+    with pytest.raises(DecodeError):
+        decode.state_at_release(time, reset_n, held, held, 0.6, 1.0)
+    garbled = held.copy()
+    garbled[40] = np.nan
+    with pytest.raises(DecodeError):
+        decode.state_at_release(time, np.where(time < 6.0, 0.0, 1.2), garbled, held, 0.6, 1.0)
+    with pytest.raises(DecodeError):
+        decode.state_at_release(time, np.where(time < 6.0, 0.0, 1.2), held[:-1], held, 0.6, 1.0)
+
+
 def test_codes_at_counts_comparators():
     time = np.array([0.0, 1.0, 2.0])
     high, low = np.full(3, 1.2), np.zeros(3)

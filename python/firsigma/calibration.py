@@ -6,7 +6,7 @@ from firsigma.scrambler import ELEMENTS, LFSR_SEED, Scrambler, butterfly
 THRESHOLDS = np.arange(ELEMENTS) - 3.5   # quantizer thresholds in LSB
 K1, K2, A1, A2 = 0.5, 2.0, 4.0, 1.0       # loop coefficients
 ESTIMATE_LIMIT = 0.04                     # clamp of every estimate, units of one element
-SKIP_FRACTION = 1 / 64                    # a block with r(0) below K/64 keeps the old estimates
+SKIP_FRACTION = 1.25                      # a block with r(0) below 1.25 K keeps the old estimates
 DOUT_SCALE = 4096                         # DOUT counts a code step
 ESTIMATE_LSB = 2.0 ** -16                 # RTL estimate word, units of one element
 

@@ -69,6 +69,18 @@ def rising_edges(time, clock, threshold):
     return _crossings(time, clock, threshold, 1)
 
 
+def state_at_release(time, reset_n, plus, minus, threshold, before_s):
+    """plus - minus at before_s ahead of reset_n's first rise through threshold."""
+    time, (reset_n, plus, minus) = _check_trace(time, reset_n, plus, minus)
+    edges = _crossings(time, reset_n, threshold, 1)
+    if len(edges) == 0:
+        raise DecodeError("the reset line never rises through its threshold")
+    at = edges[0] - before_s
+    if at < time[0]:
+        raise DecodeError("the reset line is released before the record has its first point")
+    return float(np.interp(at, time, plus) - np.interp(at, time, minus))
+
+
 def codes_at(time, sample_times, thermometer, threshold):
     """Code -4..+4 at each sample time from the eight comparator outputs."""
     time, levels = _check_trace(time, *thermometer)
