@@ -165,8 +165,8 @@ Blocks
 Results
 -------
 
-All figures are from the clean-clone CI run of ``signoff run`` on 2026-12-22
-(the CI run, commit bfcc7e5, 3618 s on 8 cores) unless a row or paragraph names
+All figures are from the clean-clone CI run of ``signoff run`` on 2026-12-23
+(the CI run, commit fcc3d87, 3187 s on 8 cores) unless a row or paragraph names
 another run. The transistor figures come
 from the schematic with estimated wire loads, the extracted int1 figures from
 its layout, and the SNDR figures from the real-number model with the block
@@ -189,7 +189,7 @@ parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
    * - DC error after a late start
      - 0 FS, ff_cold, CLK and RST_N after the ramp
      - 0.5 % FS
-     - 0.000
+     - 0.000, with the scrambler never seeded (pending)
      - schematic
    * - phase 2 selecting other than the thermometer count, SEL edges in p2
      - the twelve runs of -0.5, 0 and +0.5 FS
@@ -209,7 +209,7 @@ parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
    * - start-up
      - supply ramp to CM within 30 mV
      - 2 us
-     - 0.77 (ss_hot, ss_cold)
+     - 0.72 (ss_hot, ss_cold)
      - schematic
    * - analog power
      - 1.2 V, tt
@@ -219,12 +219,12 @@ parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
    * - phase margin, int1 and int2, differential and CM
      - both phases, every corner
      - 60 deg
-     - 68.1 (int1 phase 1, ss_cold)
+     - 68.3 (int1 phase 1, ss_cold)
      - schematic
    * - phase margin, int1 differential
      - phase 2, every corner
      - 60 deg
-     - 73.3 (ff_cold)
+     - 74.3 (ff_cold)
      - extracted
    * - OTA1 DC gain in place (stretch)
      - ss_cold
@@ -244,17 +244,17 @@ parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
    * - input-referred in-band noise, an estimate
      - 125 C, every corner
      - 100 uVrms
-     - 54.5 (ff_cold)
+     - 54.4 (ff_cold)
      - schematic
    * - SNDR at -3 dBFS, 0.5 % RMS element errors, after 2^22 clocks
      - every corner's block parameters
      - 60 dB (62 stretch)
-     - 63.06 (tt)
+     - 63.33 (ff_cold)
      - model
    * - largest MOS terminal voltage, int1 and quantizer
      - ff_cold, -1, +1, +1.5 FS
      - 1.6 V
-     - 2.019, missed
+     - 2.017, missed
      - schematic
    * - slowest mid-rail switch
      - every corner
@@ -297,22 +297,22 @@ transistor error in the table below.
      - start-up (us)
      - analog power (mW)
    * - tt
-     - 0.084 / 0.000 / 0.078
+     - 0.084 / 0.000 / 0.084
      - 0.066
-     - 0.72
+     - 0.67
      - 1.62
    * - ss_hot
      - 0.060 / 0.000 / 0.060
      - not run
-     - 0.77
+     - 0.72
      - 1.39
    * - ss_cold
-     - 0.060 / 0.000 / 0.066
+     - 0.054 / 0.000 / 0.054
      - 0.054
-     - 0.77
+     - 0.72
      - 1.33
    * - ff_cold
-     - 0.108 / 0.006 / 0.108
+     - 0.108 / 0.000 / 0.108
      - not run
      - 0.67
      - 1.90
@@ -320,8 +320,11 @@ transistor error in the table below.
 In the CI run every corner converted every input. The late start at ff_cold
 with 0 FS, in which CLK starts and RST_N is released 50 ns after a 100 ns
 supply ramp (row ``mod_late_start``), gave 0.000 % FS with start-up in
-0.62 us, every one of its 144 phase-2 checks passed and SEL settled 1.10 ns
-before p2. In the twelve runs of -0.5, 0 and +0.5 FS SEL settled 1.09 ns
+0.62 us, and every one of its 144 phase-2 checks passed. Its scrambler was
+never seeded, though. SEL held one pattern from 0.18 us to the end, so
+select_lead_ns read its whole 25 ns window, and at 0 FS a fixed selection
+decodes exactly. The row passed on a stuck selection, which stands in the
+pending list (``mod_late_start_scrambler``). In the twelve runs of -0.5, 0 and +0.5 FS SEL settled 1.09 ns
 (ff_cold) to 2.07 ns (ss_hot) before p2. The off-grid input is held at tt and
 ss_cold only, to keep CI's time. In every phase 2 after start-up the
 bench compares the count of selected elements with the thermometer count and
@@ -371,9 +374,10 @@ and ff_cold in two stressed start-ups, outside CI. In the first, 2 mV stands
 in series with OTA1's inverting input and CLK runs through reset as in CI. In
 the second, RST_N rises at the end of a 100 ns supply ramp and CLK starts
 150 ns later. The testbench reads each integrator's differential output 1 ns
-before RST_N rises. Held without the output short, the same 2 mV would leave
-x1 0.17 to 0.29 V off at that moment. The figures are from the schematic, in
-the run of 2026-12-23 (``benches/reset.toml``).
+before RST_N rises. Without the output short, the design review (P5) found
+that an offset of 0.8 mV would put x1 0.17 to 0.29 V off at that moment. The
+figures are from the schematic, in the run of 2026-12-23
+(``benches/reset.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -406,8 +410,13 @@ the run of 2026-12-23 (``benches/reset.toml``).
 
 Every run passed each select check after start-up and saw no SEL edge in
 phase 2. With the offset, about 0.33 % FS of each error is the 2 mV itself,
-referred to the 0.6 V full scale. The output short is weakest at ss_cold,
-where OTA1's output current through it leaves x1 at -33 mV.
+referred to the 0.6 V full scale. Most of x1 at release comes from the input,
+not the offset. In the CI run, with no offset, x1 left reset 8 to 36 mV from
+zero at ±0.5 FS, with the input's sign, and at -32.8 mV at ss_cold with
+-0.4375 FS, so the 2 mV added only 0.6 mV there. CLK runs through reset, so
+each phase 2 still brings the sampled charge to the summing nodes through the
+narrow hold switches. We take that to be the cause, and it was not traced
+further.
 
 SNDR with calibration (model_sndr)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -437,22 +446,22 @@ follows. The same record's raw codes give the SNDR before correction.
      - ff_cold
    * - SNDR at -3 dBFS after 2^22 clocks of correction (dB)
      - 60, stretch 62
-     - 63.06
-     - 63.26
-     - 63.44
-     - 63.13
+     - 63.75
+     - 63.67
+     - 63.61
+     - 63.33
    * - SNDR of the same record before correction (dB)
      - none
-     - 58.96
-     - 59.05
-     - 59.19
-     - 58.93
+     - 59.35
+     - 59.37
+     - 59.30
+     - 59.08
    * - residual error of the unit-element estimate, RMS (% of an element)
      - none
-     - 0.044
-     - 0.065
-     - 0.044
-     - 0.031
+     - 0.051
+     - 0.046
+     - 0.032
+     - 0.050
    * - OTA1 / OTA2 gain in place given to the model (dB)
      - none
      - 52.0 / 53.3
@@ -463,8 +472,10 @@ follows. The same record's raw codes give the SNDR before correction.
 The residual error is the RMS over the eight elements of estimate less
 injected error, both with their mean removed, since a common error of every
 element is a gain error that the calibration does not estimate. With six noise
-seeds at tt the SNDR ranged from 63.24 to 63.62 dB, so a single record reads
-within about 0.2 dB.
+seeds at tt, in a run before the registered select path, the SNDR ranged from
+63.24 to 63.62 dB, so a single record reads within about 0.2 dB. The present
+circuit was not run with several seeds, and its 63.75 dB at tt lies just above
+that range.
 
 The error budget sets each term's analytic figure beside a model run with that
 impairment alone at the same corner (``budget_*_dbc`` and ``model_*_dbc`` in
@@ -486,8 +497,8 @@ the bench's output). At tt in the CI run:
      - -79.46
      - -80.17
    * - OTA1 thermal noise, sampled
-     - -80.58
-     - -80.55
+     - -80.63
+     - -80.65
    * - flicker and current noise in band
      - -84.45
      - -85.26
@@ -496,12 +507,12 @@ the bench's output). At tt in the CI run:
      - -61.13
    * - element errors left after one block
      - -81.86 (0.050 % left)
-     - -83.53 (0.044 % left)
+     - -81.43 (0.051 % left)
    * - adder gains, finite OTA gain, settling
      - below the model's resolution (-77.7 dBc)
      - below the model's resolution
 
-The analytic sum gives 63.44 dB against the 63.06 dB that the corrected model
+The analytic sum gives 63.44 dB against the 63.75 dB that the corrected model
 record reads. Finite OTA gain and incomplete settling barely move the loop's
 in-band NTF at these figures (a leak of about 0.0013 a clock in int1, a residue of
 about 2e-4), so their terms lie far below what a difference of two model runs
@@ -550,9 +561,10 @@ words, DOUT matches the reference on every clock, a block parked at +FS is
 skipped and keeps its estimates, and a -3 dBFS record after it is better
 corrected than uncorrected. The reset tests fail on any unknown output.
 
-Estimates of a DC input parked between 0.8 and 0.95 FS for a whole block are
-biased (failure notes and ``doc/long_runs.rst``). The item stands in the
-pending list.
+A DC input held beyond about 0.79 FS for a whole block overloads the
+quantizer, and a block's estimates there would come out smaller than the
+errors. Such a block fails the energy check and keeps the estimates it had
+(failure notes and ``doc/long_runs.rst``).
 
 Logic implementation (flow)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -678,13 +690,13 @@ Settling, offset, switches, device voltages
      - 29.1
      - 16.8
      - 10.9
-     - 61.6
+     - 61.5
    * - largest MOS terminal voltage in int1 and the quantizer (V, soa)
      - 1.6
      - not run
      - not run
      - not run
-     - 2.019 (missed)
+     - 2.017 (missed)
 
 The sign-off run draws comparator mismatch at tt only. The voltage check runs
 at ff_cold, the highest supply, at -1, +1 and +1.5 FS, and leaves out the gate
@@ -724,10 +736,10 @@ results in ``doc/noise.rst``).
      - 35.2
      - 38.6
    * - OTA1 thermal, sampled
-     - 32.0
+     - 31.8
+     - 32.2
+     - 32.2
      - 32.4
-     - 32.4
-     - 32.6
    * - flicker in band
      - 21.0
      - 21.7
@@ -739,18 +751,18 @@ results in ``doc/noise.rst``).
      - 2.8
      - 3.1
    * - total, against 100
-     - 53.2
-     - 52.6
-     - 52.6
-     - 54.5
+     - 53.1
+     - 52.5
+     - 52.5
+     - 54.4
 
 ss_hot and ss_cold give the same figures because the row runs at 125 C.
 
 First integrator layout
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-int1 is drawn by script from the kit's PCells (``make layout``), 1266 x
-161 um, 0.204 mm2, with the sixteen DAC units and Cint's 32 units in one
+int1 is drawn by script from the kit's PCells (``make layout``), 1288 x
+167 um, 0.216 mm2, with the sixteen DAC units and Cint's 32 units in one
 common-centroid array inside a ring of dummies. ``signoff run
 signoff/int1.toml`` in the CI run passed DRC, LVS and the planted layout fault,
 and met pm_int1_dm on the extracted netlist at every corner (the figures are
@@ -765,31 +777,31 @@ from the extracted layout).
      - PM diff., phase 1 (deg)
      - OTA1 gain (dB)
    * - tt
-     - 74.81
-     - 83.11
-     - 72.65
-     - 51.98
+     - 75.80
+     - 82.39
+     - 73.71
+     - 51.97
    * - ss_hot
-     - 75.46
-     - 83.14
-     - 72.65
+     - 76.43
+     - 82.44
+     - 73.75
      - 49.11
    * - ss_cold
-     - 77.98
-     - 84.01
-     - 71.73
+     - 78.88
+     - 83.03
+     - 72.93
      - 52.86
    * - ff_cold
-     - 73.26
-     - 84.23
-     - 69.96
-     - 53.71
+     - 74.27
+     - 83.53
+     - 71.03
+     - 53.69
 
 The whole-modulator figures above still come from int1's schematic. With the
 extracted int1 the loop misses the DC rows at ss_cold (pending list). With the
 extracted int1 in its place, the settling testbench at ss_cold gives the
-schematic's DAC step (-294.7 and +302.9 mV) and settles in 18.32 ns against
-20 ns (``doc/layout.rst``).
+schematic's DAC step (-301.2 and +296.5 mV) and settles in 19.02 ns against
+20 ns (``doc/layout.rst``, run of 2026-12-23).
 
 .. image:: img/int1_layout.png
 

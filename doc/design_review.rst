@@ -314,6 +314,7 @@ says otherwise.
      - The summing nodes are held at VCMI and each integrator's outputs are
        shorted by a long-channel transmission gate while RST_N is low. With
        2 mV in series with OTA1's input, x1 leaves reset at -33 mV (ss_cold)
-       and -10 mV (ff_cold).
+       and -10 mV (ff_cold) with -0.4375 FS, most of it from the input, since
+       CLK runs through reset.
      - ``make reset-recovery``: 2 mV at OTA1's input, and RST_N released
        150 ns before CLK starts, at ss_cold and ff_cold.

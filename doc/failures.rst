@@ -825,3 +825,19 @@ mod_dc uses chgtol 3e-14 with the 1 aF capacitors, and 154 clocks in place of
 0.94 us. xtrtol 7 is not used, because it once moved the mean code by
 0.74 % FS, and chgtol 1e-13 is not, because it still stops at the strobe.
 
+
+Late start: the scrambler never seeded
+--------------------------------------
+In the clean-clone CI run of fcc3d87 the late start at ff_cold (0 FS, CLK
+starting and RST_N released together 50 ns after the ramp) passed with the
+scrambler stuck. SEL held one pattern from 0.18 us to the end, so
+select_lead_ns read its whole 25 ns window, and every phase-2 check passed
+because the count still matched and 0 FS decodes exactly with any fixed
+selection. In that start-up no logic-clock fall comes while RST_N is low, and
+the scrambler's flops in the Verilator model reset only on an edge of the
+clock or of RST_N, so the LFSR is taken to keep its initial zero. A 30-clock
+copy of the same deck with the integrators' reset devices taken out seeded it
+and SEL moved, so the outcome rests on the event timing of RST_N through its
+bridge, which was not traced. On silicon the flops reset while RST_N is low.
+The testbench does not yet fail a run in which SEL never moves. Both are open
+in the pending list as ``mod_late_start_scrambler``.

@@ -21,7 +21,7 @@ right:
 
 #. the p-side bootstrap with the eight p-side input switches, the same for
    the n side, and the eight DAC slices (reference switches and drivers)
-#. the top-plate switches (MT1 to MT4)
+#. the top-plate switches (MT1 to MT4) and the reset switches (RI1 to RS2)
 #. OTA1's input pair and the sink reference's pair copies (MB8, MB9)
 #. the output cascodes (M5 to M8)
 #. the CMFB switches
@@ -93,6 +93,7 @@ vssa track on Metal4 about every 50 um. The shielded nets are:
 
 - sump, sumn, topp, topn, x1p and x1n (summing, top-plate and output nodes)
 - cmfb, vbn and the four floating nodes of the CMFB's refresh caps
+- OTA1's sink reference (nref) and its two cascode biases (vbcn, vbcp)
 
 In the MIM array each net has one strap per column, and every top-plate strap
 and every strap of Cint's output plates (x1p, x1n) runs between two grounded
@@ -130,7 +131,9 @@ track (pin box on 30/2, text on 30/25).
      - DAC element selects
    * - p1, p1b, p1e, p2, p2b
      - clock phases
-   * - p1eb, p2e, p2eb, rst_n
+   * - rst_n
+     - reset, active low
+   * - p1eb, p2e, p2eb
      - no device in int1; each is a short labelled track
    * - ib
      - OTA1 bias current
@@ -146,12 +149,12 @@ testbench on the extracted netlist at the four corners. While drawing,
 ``signoff extract signoff/int1.toml int1`` writes ``build/extracted/int1.spice``
 in seconds.
 
-The block is 1266 x 161 um, 0.204 mm2 (int1.area_um2 in the run below).
+The block is 1288 x 167 um, 0.216 mm2 (int1.area_um2 in the run below).
 
 The run below is the ``signoff run signoff/int1.toml`` step of the
-clean-clone CI run of 2026-12-20, on the layout as described here (shield band
-included), with the loop-gain testbench holding both Cint voltages at their
-mean (see below).
+clean-clone CI run of 2026-12-23 (commit fcc3d87), on the layout as described
+here (shield band and reset switches included), with the loop-gain testbench
+holding both Cint voltages at their mean (see below).
 
 .. list-table:: int1_ac at tt, schematic and extracted layout
    :header-rows: 1
@@ -160,23 +163,23 @@ mean (see below).
      - Schematic
      - Extracted
    * - Phase margin, differential, phase 2 (deg)
-     - 74.19
-     - 74.81
+     - 74.27
+     - 75.80
    * - Phase margin, common mode, phase 2 (deg)
-     - 82.96
-     - 83.11
+     - 83.00
+     - 82.39
    * - Crossover, differential, phase 2 (MHz)
-     - 164.5
-     - 128.6
+     - 163.4
+     - 126.1
    * - OTA1 gain in place (dB)
      - 51.99
-     - 51.98
+     - 51.97
    * - Phase margin, differential, phase 1 (deg)
-     - 72.17
-     - 72.65
+     - 72.24
+     - 73.71
 
-The schematic column is ``signoff sim signoff/firsigma.toml int1_ac --corner
-tt``, the schematic with its estimated wire loads, and the extracted column is
+The schematic column is the tt run of ``signoff/firsigma.toml`` in the same CI
+run, the schematic with its estimated wire loads, and the extracted column is
 the tt run of the run above.
 
 .. list-table:: int1_ac on the extracted layout, every corner
@@ -189,34 +192,36 @@ the tt run of the run above.
      - PM diff., phase 1 (deg)
      - OTA1 gain (dB)
    * - tt
-     - 74.81
-     - 83.11
-     - 128.6
-     - 72.65
-     - 51.98
+     - 75.80
+     - 82.39
+     - 126.1
+     - 73.71
+     - 51.97
    * - ss_hot
-     - 75.46
-     - 83.14
-     - 103.8
-     - 72.65
+     - 76.43
+     - 82.44
+     - 101.9
+     - 73.75
      - 49.11
    * - ss_cold
-     - 77.98
-     - 84.01
-     - 149.7
-     - 71.73
+     - 78.88
+     - 83.03
+     - 146.8
+     - 72.93
      - 52.86
    * - ff_cold
-     - 73.26
-     - 84.23
-     - 152.8
-     - 69.96
-     - 53.71
+     - 74.27
+     - 83.53
+     - 149.7
+     - 71.03
+     - 53.69
 
 The nets above the shields are packed first, as they were before the band was
 used, and only then do the nets that clear every shield move down into it, so
 the OTA's nets keep their lanes and neighbours. The output common-mode error
-that the testbench prints stays within 1.1 mV in both phases at every corner.
+that the testbench prints stays within 1.5 mV in phase 2 and 2.1 to 3.4 mV in
+phase 1 over the corners. It was within 1.1 mV in both phases before the
+reset switches were drawn, and the failure notes say what was found.
 A first version that filled the band first repacked the lanes above it, put
 the OTA's tail node beside p2 (41 fF), and the phase-1 error grew to -4.7 mV
 against the testbench's 5 mV.
@@ -242,32 +247,39 @@ the schematic. We ran it at ss_cold on the extracted int1 from a configuration
 in ``build/`` that differs from ``signoff/firsigma.toml`` only by int1's
 ``layout``, ``schematic`` and ``parasitics`` keys (``signoff sim
 build/xstep/firsigma_drawn.toml int1_settle --corner ss_cold``), and on the
-schematic with the same command and ``--schematic``. The first extracted run
-is on the layout before the shield band was used for other nets, and the last
-one (``build/xstep/keep/firsigma_keep.toml`` in the same way) on the layout as
-it is now.
+schematic with ``signoff/firsigma.toml``. The first two extracted columns are
+from earlier drawings (before the shield band was used for other nets, and
+before the reset switches), and the last is the layout as it is now, run on
+2026-12-23.
 
 .. list-table:: int1_settle at ss_cold
    :header-rows: 1
 
    * - Figure
      - Schematic
-     - Extracted, before
+     - Extracted, first
+     - Extracted, before reset
      - Extracted, now
    * - x1 step down / up (mV)
-     - -293.8 / 296.6
+     - -295.3 / 297.1
      - -503.4 / 526.7
      - -294.7 / 302.9
+     - -301.2 / 296.5
    * - Settling to 0.1 % (ns)
-     - 16.92
+     - 17.00
      - 18.47
      - 18.32
+     - 19.02
 
-The step now agrees with the schematic's within about 2 %, and the settling time
-meets its 20 ns with 1.7 ns to spare. The first layout, with the extracted
-capacitors of the bootstraps' delay nodes taken out of a copy of its netlist,
-settled in 18.9 ns, so the rest of the difference from the schematic is the
-wiring on the summing nodes and x1 (see above).
+The step agrees with the schematic's within about 2 %, and the settling time
+meets its 20 ns with 1.0 ns to spare. The reset devices themselves leave the
+schematic's settling where it was (16.92 ns without them), so the 0.7 ns that
+the drawing lost with them comes from its wiring: x1 carries 13 to 14 fF more
+to ground, since its tracks now reach the output short beside the top-plate
+switches. The first layout, with the extracted capacitors of the bootstraps'
+delay nodes taken out of a copy of its netlist, settled in 18.9 ns, so the
+rest of the difference from the schematic is the wiring on the summing nodes
+and x1 (see above).
 
 Limits of this first cut
 ------------------------

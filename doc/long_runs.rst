@@ -30,11 +30,13 @@ Two of its rows hold the SNDR at -3 dBFS to the specification's 60 dB, so
 signoff prints a verdict on them. Everything else is recorded here and gates
 nothing.
 
-At tt the bench took about 650 s of CPU, of which 151 s went to the block
-runs, 77 s to building six Verilator models (one for each block length) and
-419 s to 69 model runs, two at a time. The wall time was about 8 minutes. Each
+At tt the bench took about 650 s of CPU, of which 106 s went to the block
+runs, 54 s to building six Verilator models (one for each block length) and
+494 s to 69 model runs, two at a time. The wall time was about 7 minutes. Each
 run leaves its tables in the bench's folder (``amplitude.txt``, ``dc.txt``,
-``blocks.txt``) and its records under ``model/``.
+``blocks.txt``) and its records under ``model/``. The figures below are from
+the runs of 2026-12-23, on the circuit with the integrators' reset and the
+calibration's skip rule at r(0) below 1.25 K.
 
 Block parameters
 ----------------
@@ -53,16 +55,16 @@ Block parameters
      - 53.71
    * - int1 settling residue
      - 1.92e-4
-     - 1.15e-4
+     - 1.14e-4
    * - int2 settling residue
-     - 3.5e-8
-     - 1.4e-9
+     - 5.8e-8
+     - 2.6e-9
    * - adder gains u, x1, x2, ref
      - 0.0866, 0.3464, 0.0866, 0.0866
      - 0.0944, 0.3773, 0.0943, 0.0943
    * - noise kT/C, OTA, rest (uVrms)
-     - 32.0, 28.1, 18.0
-     - 27.0, 26.6, 16.1
+     - 32.0, 27.9, 18.0
+     - 27.0, 26.5, 16.1
 
 SNDR against input level
 ------------------------
@@ -84,17 +86,17 @@ the loop makes tones between -50 and -30 dBFS, as described below.
      - DOUT, corrected
      - CODE, uncorrected
    * - peak SNDR
-     - 64.53 dB at -1 dBFS
-     - 61.45 dB at -1 dBFS
+     - 64.51 dB at -1 dBFS
+     - 61.39 dB at -1 dBFS
    * - SNDR at -3 dBFS
-     - 63.06 dB
-     - 58.96 dB
+     - 63.75 dB
+     - 59.35 dB
    * - dynamic range
-     - 66.6 dB
-     - 62.0 dB
+     - 66.8 dB
+     - 61.9 dB
    * - largest distance of a fitted level from the line
-     - 1.2 dB
-     - 1.2 dB
+     - 1.3 dB
+     - 1.0 dB
 
 .. list-table::
    :header-rows: 1
@@ -103,76 +105,76 @@ the loop makes tones between -50 and -30 dBFS, as described below.
      - SNDR corrected (dB)
      - SNDR uncorrected (dB)
    * - -80
-     - -12.74
-     - -16.79
+     - -13.38
+     - -17.18
    * - -75
-     - -8.55
-     - -12.37
+     - -7.72
+     - -13.07
    * - -70
-     - -2.51
-     - -8.04
+     - -2.84
+     - -7.84
    * - -65
-     - 1.90
-     - -3.15
+     - 1.99
+     - -3.12
    * - -60
-     - 6.40
-     - 1.57
+     - 7.59
+     - 1.67
    * - -55
-     - 11.32
-     - 6.61
+     - 11.74
+     - 6.55
    * - -50
-     - 15.43
-     - 11.46
+     - 15.50
+     - 10.98
    * - -45
-     - 18.00
-     - 15.10
+     - 18.27
+     - 15.40
    * - -40
-     - 20.38
-     - 18.47
+     - 20.83
+     - 18.69
    * - -35
-     - 28.09
-     - 25.14
+     - 27.86
+     - 24.97
    * - -30
-     - 35.41
-     - 31.00
+     - 35.54
+     - 30.93
    * - -25
-     - 42.09
-     - 36.32
+     - 41.83
+     - 36.34
    * - -20
-     - 46.84
-     - 41.24
+     - 46.71
+     - 41.15
    * - -15
-     - 50.96
-     - 45.94
+     - 51.10
+     - 46.12
    * - -10
-     - 55.52
-     - 51.21
+     - 55.30
+     - 51.12
    * - -5
-     - 60.84
-     - 56.49
+     - 60.59
+     - 56.51
    * - -3
-     - 63.06
-     - 58.96
+     - 63.75
+     - 59.35
    * - -1
-     - 64.53
-     - 61.45
+     - 64.51
+     - 61.39
    * - 0
-     - 45.83
-     - 45.81
+     - 45.87
+     - 45.84
 
 The correction gains 3 to 6 dB at most levels, because the scrambled element
 errors add a floor that hardly depends on the input (2 dB at -40 dBFS and
 nothing at 0 dBFS). Two stretches leave the slope-one line. At -45 and
--40 dBFS the floor rises by up to 6 dB. The records
-there carry tones in the upper half of the band, so that at -40 dBFS the bins
-from 580 to 625 kHz hold -62 dBFS of noise against -74 dBFS at -60 dBFS. At
+-40 dBFS SNDR falls 2 and 5 dB below it. In the run of 2026-12-21 the records
+there carried tones in the upper half of the band (at -40 dBFS the bins from
+580 to 625 kHz held -62 dBFS of noise against -74 dBFS at -60 dBFS). At
 0 dBFS the sine's peaks overload the quantizer (the DC sweep below overloads
-past 0.95 FS), and SNDR falls to 45.8 dB with or without correction.
+past 0.95 FS), and SNDR falls to 45.9 dB with or without correction.
 
 .. image:: img/model_long_amplitude.png
 
 The plot is from ``signoff sim benches/model_long.toml model_long --corner tt``
-on 2026-12-21, the real-number model with the block parameters of the tt
+on 2026-12-23, the real-number model with the block parameters of the tt
 schematic. The dotted lines are the fitted lines of slope one.
 
 Long spectrum
@@ -195,36 +197,36 @@ gain, settling or noise, and is read from its raw codes.
      - CODE, uncorrected
      - offsets alone
    * - SNDR (dB)
-     - 63.00
-     - 58.88
+     - 63.14
+     - 58.94
      - 63.71
    * - THD, harmonics 2 to 6 (dB)
      - -73.6
-     - -73.3
+     - -73.5
      - -73.8
    * - SFDR (dB), all at the 5th harmonic (500.1 kHz)
-     - 74.0
-     - 73.9
+     - 74.1
+     - 74.1
      - 74.9
    * - 2nd harmonic, noise under it (dBc)
-     - -102.8, -104.8
-     - -93.2, -92.4
+     - -99.1, -104.0
+     - -89.6, -91.9
      - -116.0, -106.3
    * - 3rd harmonic (dBc)
-     - -94.2, -98.1
-     - -88.9, -91.1
+     - -98.1, -98.3
+     - -90.6, -91.7
      - -98.5, -98.2
    * - 4th harmonic (dBc)
-     - -91.5, -94.1
-     - -87.5, -89.5
+     - -87.6, -94.5
+     - -85.7, -90.3
      - -84.7, -94.8
    * - 5th harmonic (dBc)
-     - -73.9, -91.0
-     - -73.7, -87.7
+     - -73.9, -90.3
+     - -73.9, -88.4
      - -74.9, -89.6
    * - 6th harmonic (dBc)
-     - -82.6, -86.0
-     - -81.2, -85.1
+     - -83.1, -86.9
+     - -82.6, -85.6
      - -80.7, -87.1
 
 The 5th harmonic sets both THD and SFDR, and it comes from the comparator
@@ -234,13 +236,14 @@ comparator input and the adder's tap gain of 0.087, the offsets are about
 0.09 LSB at the quantizer input. A threshold offset is a static error of the
 quantizer, which the loop suppresses by its in-band gain but does not turn
 into noise, so a sine sweeping the thresholds in a fixed order leaves
-harmonics. The other harmonics stand less than 5 dB above their noise, except
-the 4th and 6th of the offsets alone. The specification sets no THD or SFDR
+harmonics. The other harmonics stand less than 7 dB above their noise, except
+the 4th of the offsets alone (10 dB), and the 3rd of DOUT and of the offsets
+alone is at its noise. The specification sets no THD or SFDR
 limit.
 
 .. image:: img/model_long_spectrum.png
 
-The plot is from the same tt run of 2026-12-21, the real-number model with the
+The plot is from the same tt run of 2026-12-23, the real-number model with the
 block parameters of the tt schematic. The numbers mark harmonics 2 to 6.
 
 DC transfer
@@ -261,17 +264,17 @@ point the quantizer has run out of levels and the shaped noise grows.
    * - Figure (tt)
      - Value
    * - gain
-     - 0.999999
+     - 0.999998
    * - offset
      - +0.0007 % FS
    * - largest deviation from the line, -0.95 to +0.95 FS
-     - +0.0011 % FS at +0.05 FS
+     - +0.0009 % FS at +0.15 FS
    * - deviation at -1 and +1 FS, outside the fit
-     - +0.0050 and -0.0054 % FS
+     - +0.0050 and -0.0053 % FS
    * - in-band noise, median within ±0.5 FS
      - -61.7 dBFS
    * - in-band noise at -1, -0.95, +0.95, +1 FS
-     - -57.4, -59.4, -61.6, -58.1 dBFS
+     - -57.4, -60.5, -61.4, -58.1 dBFS
    * - loop overloads
      - beyond ±0.95 FS, so at ±1 FS only
 
@@ -293,30 +296,27 @@ with the injected errors.
    * - DC input
      - What the block does
      - Estimate error after the block (% of an element, RMS)
-   * - -1 and +1 FS
-     - skipped (r(0) below K/64), estimates kept at reset
+   * - ±0.8 to ±1 FS
+     - skipped (r(0) below 1.25 K), estimates kept at reset
      - 0.5, the whole error
    * - -0.75 to +0.75 FS
      - updated
      - 0.03 to 0.24
-   * - ±0.8 to ±0.95 FS
-     - updated
-     - 0.30 to 0.49
    * - +0.9 FS, a block of 2^24 clocks instead of 2^22
-     - updated
-     - 0.392 (0.392 with 2^22)
+     - skipped
+     - 0.5, the whole error
 
-Only the inputs at full scale, where nearly every clock selects all or no
-elements, are skipped. From 0.8 FS outward the block passes the energy check,
-but its estimates leave 60 to 100 % of the element error in place. A block
-four times longer leaves the same error at 0.9 FS, so this is a bias and not
-noise. A DC input held there for a whole block will therefore replace good
-estimates with poor ones. What the corrected SNDR of a sine
-does after such a block was not run.
+From 0.8 FS outward the quantizer overloads, so the loop no longer answers an
+element error through ETF and a block's estimates come out smaller than the
+errors. Such a block keeps the estimates it had (the failure notes give the
+cause). At reset those are zero, so the plot and the table show the whole
+0.5 % there. In the run of 2026-12-21, with the older rule that skipped only
+below K/64, these blocks updated and left 0.30 to 0.49 %. The largest error of
+an updated block is 0.24 %, at +0.3 FS.
 
 .. image:: img/model_long_dc.png
 
-The plot is from the same tt run of 2026-12-21, the real-number model with the
+The plot is from the same tt run of 2026-12-23, the real-number model with the
 block parameters of the tt schematic. The red squares mark the skipped blocks,
 drawn at the error that the kept estimates leave.
 
@@ -342,60 +342,59 @@ run, under one-block estimates.
      - SNDR (dB)
    * - 2^14
      - 537
-     - 0.932
-     - 0.861
+     - 0.778
+     - 0.840
      - 0.797
-     - 57.12
+     - 56.77
    * - 2^16
      - 129
-     - 0.567
-     - 0.420
+     - 0.285
+     - 0.412
      - 0.398
-     - 60.66
+     - 61.77
    * - 2^18
      - 32
-     - 0.268
-     - 0.202
+     - 0.190
+     - 0.197
      - 0.199
-     - 62.82
+     - 62.99
    * - 2^20
      - 8
-     - 0.101
-     - 0.097
+     - 0.095
+     - 0.094
      - 0.100
-     - 63.19
+     - 63.24
    * - 2^22
      - 2
-     - 0.0435
-     - 0.0432
-     - 0.0498
-     - 63.42
+     - 0.051
+     - 0.047
+     - 0.050
+     - 63.37
    * - 2^24
      - 2
-     - 0.0361
-     - 0.0296
-     - 0.0249
-     - 63.54
+     - 0.031
+     - 0.036
+     - 0.025
+     - 63.51
 
 The estimate error falls as one over the square root of the block length and
-follows the budget within 6 % from 2^16 to 2^20. At 2^14 it sits 8 % above
-the budget and at 2^22 13 % below it. At 2^24 it is 0.030 % against 0.025 %,
-from only two estimates. The uncorrected SNDR at -3 dBFS is 59.0 dB, so
-blocks of 2^14 clocks make the output worse than no correction. 2^16 is the
-shortest block that meets 60 dB, and from 2^18 the SNDR is within 0.8 dB of
+follows the budget within 7 % from 2^14 to 2^22. At 2^24 it is 0.036 % against
+0.025 %, from only two estimates. The uncorrected SNDR at -3 dBFS is 59.4 dB,
+so blocks of 2^14 clocks make the output worse than no correction. 2^16 is the
+shortest block that meets 60 dB, and from 2^18 the SNDR is within 0.6 dB of
 its value at 2^24.
 
 .. image:: img/model_long_blocks.png
 
-The plot is from the same tt run of 2026-12-21, the real-number model with the
+The plot is from the same tt run of 2026-12-23, the real-number model with the
 block parameters of the tt schematic.
 
 ss_cold
 -------
 
 The same bench at ss_cold (``signoff sim benches/model_long.toml model_long
---corner ss_cold`` on 2026-12-21, the real-number model with the block
-parameters of the ss_cold schematic) took 700 s of CPU and gives the same
+--corner ss_cold`` on 2026-12-23, the real-number model with the block
+parameters of the ss_cold schematic) took 660 s of CPU and gives the same
 picture. Its main figures are set beside tt's below. The plots above are from
 tt only.
 
@@ -406,44 +405,44 @@ tt only.
      - tt
      - ss_cold
    * - SNDR at -3 dBFS, corrected and uncorrected (dB)
-     - 63.06, 58.96
-     - 63.44, 59.19
+     - 63.75, 59.35
+     - 63.61, 59.30
    * - peak SNDR, corrected (dB), at -1 dBFS
-     - 64.53
-     - 64.47
+     - 64.51
+     - 64.71
    * - dynamic range, corrected and uncorrected (dB)
-     - 66.6, 62.0
-     - 67.0, 62.0
+     - 66.8, 61.9
+     - 66.8, 61.9
    * - SNDR at 0 dBFS, corrected (dB)
-     - 45.8
+     - 45.9
      - 45.7
    * - long record at -3 dBFS: SNDR, THD, SFDR (dB)
-     - 63.00, -73.6, 74.0
-     - 63.36, -74.7, 74.9
+     - 63.14, -73.6, 74.1
+     - 63.25, -74.2, 74.8
    * - 5th harmonic, all impairments and offsets alone (dBc)
      - -73.9, -74.9
-     - -74.9, -75.3
+     - -74.6, -75.3
    * - DC gain, offset (% FS)
-     - 0.999999, +0.0007
-     - 0.999998, +0.0006
+     - 0.999998, +0.0007
+     - 0.999998, +0.0007
    * - largest deviation from the line, -0.95 to +0.95 FS (% FS)
-     - +0.0011 at +0.05 FS
-     - -0.0012 at -0.75 FS
+     - +0.0009 at +0.15 FS
+     - +0.0010 at 0 FS
    * - loop overloads
      - beyond ±0.95 FS
      - beyond ±0.95 FS
-   * - estimate error at DC, within ±0.75 FS and from ±0.8 to ±0.95 FS (%)
-     - 0.03 to 0.24, 0.30 to 0.49
-     - 0.03 to 0.21, 0.30 to 0.49
-   * - estimate error at +0.9 FS, blocks of 2^22 and 2^24 (%)
-     - 0.392, 0.392
-     - 0.387, 0.401
+   * - estimate error at DC within ±0.75 FS (%); blocks skipped
+     - 0.03 to 0.24; ±0.8 FS and beyond
+     - 0.02 to 0.20; ±0.8 FS and beyond
+   * - +0.9 FS, blocks of 2^22 and 2^24
+     - both skipped
+     - both skipped
    * - estimate error, RMS over blocks, 2^16 and 2^22 (%)
-     - 0.420, 0.0432
-     - 0.425, 0.0421
+     - 0.412, 0.0468
+     - 0.414, 0.0548
    * - SNDR with one-block estimates, 2^14 and 2^16 (dB)
-     - 57.12, 60.66
-     - 56.86, 61.01
+     - 56.77, 61.77
+     - 56.98, 60.11
 
 Open points
 -----------
@@ -451,12 +450,12 @@ Open points
 These results meet every limit that the specification sets on the model, and
 they leave three points open.
 
-- Estimates made at DC inputs from 0.8 to 0.95 FS, either sign, are biased
-  (0.30 to 0.49 % RMS left, against 0.5 % with no correction), and the energy
-  check does not skip such blocks.
+- A DC input held beyond about 0.79 FS for a whole block gives no new
+  estimates, because the block is skipped. Estimates made at mid-scale DC come
+  out slightly too large (0.24 % RMS left at +0.3 FS).
 - The comparator offsets give a 5th harmonic at -74 dBc at -3 dBFS, which sets
   SFDR at 74 dB and THD at -73.6 dB.
-- The loop overloads past 0.95 FS, and a full-scale sine gives 45.8 dB.
+- The loop overloads past 0.95 FS, and a full-scale sine gives 45.9 dB.
 
 Not run: tones other than 149.8 and 100.0 kHz, other seeds for the element
 errors and offsets, and the corners ss_hot and ff_cold.
