@@ -99,7 +99,8 @@ LVS matched; `doc/layout.rst` describes it. The "layout run" above is the
 simulates int1's schematic. With the extracted int1 the loop misses the DC
 rows at ss_cold (pending list). On the extracted int1 the settling testbench
 at ss_cold gives the schematic's DAC step (-301.2 and +296.5 mV against -295.3
-and +297.1 mV) and settles in 19.02 ns against 17.00 ns on the schematic (see
+and +297.1 mV) and settles in 19.02 ns against 17.00 ns on the schematic (runs
+of 2026-12-23 outside CI, `doc/layout.rst`; see
 the pending list for what else keeps the schematic there).
 
 Longer runs sit outside CI:
