@@ -14,6 +14,7 @@ from firsigma.scrambler import Scrambler  # noqa: E402
 STIMULUS_SEED = "scrambler-bench-stimulus"
 RESET_CYCLES = 3
 RUN_CYCLES = 65536
+UNSEEDED_CYCLES = 64
 SCRAMBLER = [ROOT / "rtl" / "scrambler.sv"]
 CALIBRATION = [ROOT / "rtl" / "dac_cal.sv", ROOT / "rtl" / "scrambler.sv"]
 MODEL = ROOT / "model" / "firsigma_model.sv"
@@ -65,6 +66,25 @@ def scrambler_vectors(work: Path) -> float:
     if cycles != RESET_CYCLES + RUN_CYCLES:
         raise SystemExit(f"bench failed: {cycles:.0f} of {RESET_CYCLES + RUN_CYCLES} cycles checked")
     return failures
+
+
+def unseeded_start(work: Path) -> float:
+    """The scrambler from the simulation model's power-up, at mid-scale: its failures are the
+    clocks whose sel differs from the reference, plus one if it shows a single select word."""
+    vectors = work / "scrambler_unseeded_vectors.txt"
+    model = Scrambler()
+    model.start_unreset()
+    with open(vectors, "w") as out:
+        for _ in range(UNSEEDED_CYCLES):
+            model.fall(0x0F)
+            out.write(f"0f {model.select:02x}\n")
+    checked = simulate(work, "scrambler_unseeded_tb", SCRAMBLER, [f"+vectors={vectors}"])
+    cycles, mismatches, words = require(checked, ["cycles", "mismatches", "words"])
+    if cycles != UNSEEDED_CYCLES:
+        raise SystemExit(f"bench failed: {cycles:.0f} of {UNSEEDED_CYCLES} unseeded cycles checked")
+    print(f"unseeded_mismatches = {mismatches:.0f}")
+    print(f"unseeded_words = {words:.0f}")
+    return mismatches + (words < 2)
 
 
 def reset_tests(work: Path) -> float:
@@ -167,7 +187,7 @@ def calibration_case(work: Path) -> list:
 
 def main() -> None:
     work = run_dir("logic_tb")
-    failures = scrambler_vectors(work)
+    failures = scrambler_vectors(work) + unseeded_start(work)
     misses = calibration_case(work)
     unknown = reset_tests(work)
 

@@ -227,6 +227,13 @@ def main() -> None:
     print(f"select_edges_in_p2 = {len(moving)}")
     lead = decode.select_lead(time, wave["v(xdut.p2)"], selects, vdd / 2, startup, CLOCK_PERIOD / 2)
     print(f"select_lead_ns = {lead * 1e9:.3f}")
+
+    # the scrambler runs: the commonest inner code is met with more than one select word
+    count, conversions, words = decode.select_words(
+        time, wave["v(xdut.p2)"], selects, [wave[f"v(t{k})"] for k in range(7, -1, -1)], vdd / 2, startup)
+    print(f"select_words_ones = {count}")
+    print(f"select_words_conversions = {conversions}")
+    print(f"select_words = {words}")
     window = codes[first:first + decode.WINDOW]
     mean_code = decode.sinc2_mean(window)
     t_start = sample_times[first] - CLOCK_PERIOD

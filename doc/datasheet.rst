@@ -49,7 +49,10 @@ CMFB keeps their common mode at VCM meanwhile, and the OTAs stay in a closed
 loop, so an OTA offset cannot drive an output to a rail. Both integrators
 leave reset near zero, and the loop starts from there whether CLK is already
 running or starts later. The same pin resets the scrambler and the
-calibration.
+calibration. A scrambler LFSR found at zero steps on from its seed, so the
+scrambler runs from the first logic-clock fall after RST_N rises even when
+no edge came while RST_N was low, as in the simulation model whenever CLK
+starts with or after the release.
 
 Pins
 ----
@@ -154,9 +157,10 @@ Blocks
    * - bias
      - 10 uA copies for each integrator and VCMI (about 0.25 V)
    * - scrambler
-     - 31-bit LFSR advanced 12 steps a clock driving a three-stage butterfly
-       from the thermometer code registered on the logic clock's falling
-       edge, run in the loop through d_cosim
+     - 31-bit LFSR advanced 12 steps a clock, from its seed when it is at
+       zero, driving a three-stage butterfly from the thermometer code
+       registered on the logic clock's falling edge, run in the loop through
+       d_cosim
    * - dac_cal
      - the scrambler, the Walsh-domain correlators, the block solver and the
        correction (``rtl/dac_cal.sv``), placed and routed by the kit's
@@ -189,7 +193,12 @@ parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
    * - DC error after a late start
      - 0 FS, ff_cold, CLK and RST_N after the ramp
      - 0.5 % FS
-     - 0.000, with the scrambler never seeded (pending)
+     - 0.000
+     - schematic
+   * - select words at the commonest inner code after a late start
+     - 0 FS, ff_cold, CLK and RST_N after the ramp
+     - 2 at least
+     - 56 in 144 conversions at code 4
      - schematic
    * - phase 2 selecting other than the thermometer count, SEL edges in p2
      - the twelve runs of -0.5, 0 and +0.5 FS
@@ -320,11 +329,11 @@ transistor error in the table below.
 In the CI run every corner converted every input. The late start at ff_cold
 with 0 FS, in which CLK starts and RST_N is released 50 ns after a 100 ns
 supply ramp (row ``mod_late_start``), gave 0.000 % FS with start-up in
-0.62 us, and every one of its 144 phase-2 checks passed. Its scrambler was
-never seeded, though. SEL held one pattern from 0.18 us to the end, so
-select_lead_ns read its whole 25 ns window, and at 0 FS a fixed selection
-decodes exactly. The row passed on a stuck selection, which stands in the
-pending list (``mod_late_start_scrambler``). In the twelve runs of -0.5, 0 and +0.5 FS SEL settled 1.09 ns
+0.62 us, and every one of its 144 phase-2 checks passed. The bench also
+counts the distinct select words at the commonest inner code, read in the
+middle of each phase 2 after start-up; a scrambler that never runs gives
+one. In the late start it found 56 words in 144 conversions at code 4 (row
+``mod_late_start_scrambled``, 2 at least). In the twelve runs of -0.5, 0 and +0.5 FS SEL settled 1.09 ns
 (ff_cold) to 2.07 ns (ss_hot) before p2. The off-grid input is held at tt and
 ss_cold only, to keep CI's time. In every phase 2 after start-up the
 bench compares the count of selected elements with the thermometer count and
@@ -559,7 +568,11 @@ back with their signs within 1.2 % (three times a short block's scatter), every
 estimate agrees with a Python reference written apart from the RTL within four
 words, DOUT matches the reference on every clock, a block parked at +FS is
 skipped and keeps its estimates, and a -3 dBFS record after it is better
-corrected than uncorrected. The reset tests fail on any unknown output.
+corrected than uncorrected. The reset tests fail on any unknown output. The
+scrambler is checked clock by clock against the reference over 65,539 clocks
+of random codes, and over 64 clocks at mid-scale from a start that no reset
+edge reaches, with every flop at zero as in the Verilator model, where it must
+also show more than one select word.
 
 A DC input held beyond about 0.79 FS for a whole block overloads the
 quantizer, and a block's estimates there would come out smaller than the

@@ -267,6 +267,12 @@ says otherwise.
        compared SEL with the thermometer.
      - Registered select path (C1); mod_dc checks every phase 2.
      - ``mod_dc`` (``mod_late_start``).
+   * - C12
+     - moderate
+     - In the late start no reset edge reached the simulated scrambler, whose
+       LFSR stayed at zero, so SEL never changed for a code.
+     - A zero LFSR steps on from its seed.
+     - ``mod_late_start_scrambled``; ``logic_tb``.
    * - P1
      - serious
      - With SEL latched at the end of p1 the slack was 2 ns at tt, and a

@@ -830,14 +830,41 @@ Late start: the scrambler never seeded
 --------------------------------------
 In the clean-clone CI run of fcc3d87 the late start at ff_cold (0 FS, CLK
 starting and RST_N released together 50 ns after the ramp) passed with the
-scrambler stuck. SEL held one pattern from 0.18 us to the end, so
-select_lead_ns read its whole 25 ns window, and every phase-2 check passed
-because the count still matched and 0 FS decodes exactly with any fixed
-selection. In that start-up no logic-clock fall comes while RST_N is low, and
-the scrambler's flops in the Verilator model reset only on an edge of the
-clock or of RST_N, so the LFSR is taken to keep its initial zero. A 30-clock
-copy of the same deck with the integrators' reset devices taken out seeded it
-and SEL moved, so the outcome rests on the event timing of RST_N through its
-bridge, which was not traced. On silicon the flops reset while RST_N is low.
-The testbench does not yet fail a run in which SEL never moves. Both are open
-in the pending list as ``mod_late_start_scrambler``.
+scrambler stuck. SEL held the thermometer code in fixed order, 0x0F at code
+4, from 0.18 us to the end, so select_lead_ns read its whole 25 ns window.
+Every phase-2 check passed, because the count still matched, and 0 FS
+decodes exactly with any fixed selection.
+
+Cause: the scrambler's flops reset on a falling edge of the logic clock or
+of RST_N. In the Verilator model behind d_cosim they start at zero, RST_N is
+low from t = 0 and so has no falling edge, and the logic clock first falls
+about 25 ns after RST_N has risen. The reset branch never ran, and an
+x^31 + x^28 LFSR at zero stays at zero. While the LFSR still stepped on the
+rising edge, that edge came during reset; registering the select path on the
+falling edge lost it. The integrators' reset devices do not decide it: in a
+verification run with int1's and int2's rst_n tied high inside the top
+level, the same 30-clock run at ff_cold stayed at 0x0F as well. An earlier
+30-clock copy here without those devices did scramble; its difference was
+not traced. The early release of ``make reset-recovery`` has no logic-clock
+fall during reset either, so its runs of 2026-12-23 had the same stuck
+scrambler.
+
+The testbench missed it because mod_dc checked only each phase 2's count
+and SEL's timing. It now prints select_words, the number of distinct select
+words at the commonest inner code, read in the middle of each phase 2 after
+start-up, and row ``mod_late_start_scrambled`` needs two at least. Run by
+``signoff sim`` at ff_cold on 2026-12-23 on the old logic (schematic), the
+late start gave 1 word in 144 conversions at code 4, and the default
+start-up, whose logic clock falls during reset, gave 55 in 140.
+
+Fix: the scrambler steps a zero LFSR on from its seed, so the first fall
+after such a start gives the state that a reset gives, and on silicon an
+upset cannot stop the scrambling. The select path is unchanged. The logic
+bench now starts the scrambler with every flop at zero and no reset edge,
+and checks 64 clocks against the reference; the old logic mismatched 60 of
+them and showed one word (fault ``scrambler_zero_lock``). With the fix, the
+same ``signoff sim`` run of the late start at ff_cold gave 56 words in 144
+conversions at code 4, no phase-2 count error and no SEL edge in p2, SEL
+1.094 ns before p2, 0.000 % FS and start-up in 0.62 us. ``make flow`` gave
+0.327 ns of setup slack, 0.090 ns of hold slack and 4.473 ns from decision to
+select.

@@ -4,7 +4,11 @@
 // eight DAC elements. The thermometer code and the LFSR are both registered on
 // the falling edge of clk, which comes after the decision, so sel changes once a
 // clock, right after that edge, and never follows therm directly. Reset holds a
-// mid-scale code, four elements.
+// mid-scale code, four elements. An LFSR at zero would stay there, so a zero state
+// steps on from the seed instead: after a reset that no edge reached (RST_N low from
+// power-up with no logic-clock fall, in the simulation model whose flops start at
+// zero) the first fall gives the same state as after a reset, and an upset on silicon
+// cannot stop the scrambling.
 `timescale 1ns / 1ps
 
 module scrambler #(
@@ -34,7 +38,7 @@ module scrambler #(
             lfsr       <= LFSR_SEED;
             therm_held <= 8'h0F;
         end else begin
-            lfsr       <= lfsr_next(lfsr);
+            lfsr       <= lfsr_next(lfsr == '0 ? LFSR_SEED : lfsr);
             therm_held <= therm;
         end
 

@@ -247,3 +247,62 @@ def test_select_lead_rejects_no_pulse_and_garbled_lines():
         decode.select_lead(time, clock, [line], 0.6, 0.0, 10e-9)
     with pytest.raises(DecodeError):
         decode.select_lead(time, clock, [line[:50]], 0.6, 0.0, 10e-9)
+
+
+def _words_record(conversions):
+    """One 20 ns phase 2 in each 50 ns, with the thermometer count and select word given for each."""
+    time = np.linspace(0.0, 50e-9 * len(conversions), 500 * len(conversions) + 1)
+    phase2 = np.where((time % 50e-9 > 25e-9) & (time % 50e-9 < 45e-9), 1.2, 0.0)
+    slot = np.minimum((time // 50e-9).astype(int), len(conversions) - 1)
+    counts = np.array([count for count, _ in conversions])[slot]
+    words = np.array([word for _, word in conversions])[slot]
+    thermometer = [np.where(counts > k, 1.2, 0.0) for k in range(7, -1, -1)]
+    selects = [np.where(words >> k & 1, 1.2, 0.0) for k in range(7, -1, -1)]
+    return time, phase2, selects, thermometer
+
+
+def test_select_words_counts_distinct_words_at_the_commonest_inner_code():
+    # code 4 three times with two words, code 3 twice, code 8 four times (one word is all there is)
+    record = _words_record([(4, 0x0F), (8, 0xFF), (3, 0x07), (4, 0x5A), (8, 0xFF),
+                            (4, 0x0F), (3, 0x70), (8, 0xFF), (8, 0xFF)])
+    assert decode.select_words(*record, 0.6, 0.0) == (4, 3, 2)
+
+
+def test_select_words_takes_the_commonest_code_in_either_order():
+    stuck = [(3, 0x07)] * 3 + [(5, 0x1F), (5, 0xF8)]
+    assert decode.select_words(*_words_record(stuck), 0.6, 0.0) == (3, 3, 1)
+    moving = [(5, 0x1F), (5, 0xF8), (5, 0x3E)] + [(3, 0x07)] * 2
+    assert decode.select_words(*_words_record(moving), 0.6, 0.0) == (5, 3, 3)
+
+
+def test_select_words_reads_the_middle_of_phase_2_after_start_up_only():
+    # the word changes 2 ns after phase 2 ends: read at the middle it is 0x0F throughout
+    record = list(_words_record([(4, 0x0F)] * 4))
+    time = record[0]
+    record[2][0] = np.where(time % 50e-9 > 47e-9, 1.2, 0.0)    # sel7 high only after each phase 2
+    assert decode.select_words(*record, 0.6, 0.0) == (4, 4, 1)
+    record = _words_record([(4, 0x3C), (4, 0x0F), (4, 0x0F)])
+    assert decode.select_words(*record, 0.6, 0.0) == (4, 3, 2)
+    assert decode.select_words(*record, 0.6, 60e-9) == (4, 2, 1)
+
+
+def test_select_words_breaks_a_tie_towards_the_fewest_words_in_either_order():
+    record = _words_record([(3, 0x07), (3, 0x0E), (5, 0x1F), (5, 0x1F)])
+    assert decode.select_words(*record, 0.6, 0.0) == (5, 2, 1)
+    record = _words_record([(5, 0x1F), (5, 0xF1), (3, 0x07), (3, 0x07)])
+    assert decode.select_words(*record, 0.6, 0.0) == (3, 2, 1)
+
+
+def test_select_words_rejects_no_inner_code_missing_lines_and_garbled_traces():
+    with pytest.raises(DecodeError):
+        decode.select_words(*_words_record([(0, 0x00), (8, 0xFF)]), 0.6, 0.0)
+    time, phase2, selects, thermometer = _words_record([(4, 0x0F), (4, 0xF0)])
+    with pytest.raises(DecodeError):
+        decode.select_words(time, phase2, selects[:7], thermometer, 0.6, 0.0)
+    with pytest.raises(DecodeError):
+        decode.select_words(time, phase2, selects, thermometer, 0.6, 1e-6)
+    garbled = list(selects)
+    garbled[3] = garbled[3].copy()
+    garbled[3][40] = np.nan
+    with pytest.raises(DecodeError):
+        decode.select_words(time, phase2, garbled, thermometer, 0.6, 0.0)

@@ -28,3 +28,15 @@ def test_select_follows_the_falling_edge_only():
     assert scrambler.select == butterfly(0x01, lfsr_advance(first) & 0xFFF)
     scrambler.reset()
     assert (scrambler.state, scrambler.held) == (LFSR_SEED, RESET_THERM)
+
+
+def test_a_zero_lfsr_steps_on_from_the_seed_as_after_a_reset():
+    unreset, reset = Scrambler(), Scrambler()
+    unreset.start_unreset()
+    assert (unreset.state, unreset.held) == (0, 0)
+    assert lfsr_advance(0) == 0                      # the bare LFSR would stay at zero
+    for therm in (0x0F, 0x03, 0x7F):
+        unreset.fall(therm)
+        reset.fall(therm)
+        assert (unreset.state, unreset.select) == (reset.state, reset.select)
+    assert unreset.state not in (0, LFSR_SEED)

@@ -215,3 +215,30 @@ def select_lead(time, clock, lines, threshold, after_s, window_s):
         before = crossings[(crossings <= start) & (crossings > start - window_s)]
         leads.append(start - before[-1] if len(before) else window_s)
     return float(min(leads))
+
+
+def select_words(time, phase2, selects, thermometer, threshold, after_s):
+    """Scrambling seen at the DAC: at the middle of each phase 2 that starts after after_s,
+    the thermometer count and the select word (sel7 first).
+
+    Picks the commonest inner count, 1 to 7 ones, for which more than one word exists; of
+    counts met equally often, the one with the fewest words. Returns (count, conversions at
+    that count, distinct select words among them). A stuck scrambler gives one word.
+    """
+    time, levels = _check_trace(time, *selects, *thermometer)
+    if len(selects) != 8 or len(thermometer) != 8:
+        raise DecodeError(f"{len(selects)} select and {len(thermometer)} thermometer lines where the DAC has 8")
+    middles = [(start + stop) / 2 for start, stop in high_intervals(time, phase2, threshold) if start >= after_s]
+    if not middles:
+        raise DecodeError("no phase 2 after start-up")
+    bits = np.array([np.interp(middles, time, level) > threshold for level in levels]).astype(int)
+    words = np.dot(1 << np.arange(7, -1, -1), bits[:8])
+    counts = bits[8:].sum(axis=0)
+    seen = {}
+    for count, word in zip(counts, words):
+        if 0 < count < 8:
+            seen.setdefault(int(count), []).append(int(word))
+    if not seen:
+        raise DecodeError("no phase 2 after start-up held an inner code")
+    count = min(seen, key=lambda c: (-len(seen[c]), len(set(seen[c]))))
+    return count, len(seen[count]), len(set(seen[count]))

@@ -51,7 +51,8 @@ class Scrambler:
 
     Each falling clock edge out of reset holds the thermometer word and moves
     the LFSR on, and sel is the butterfly of the two, so sel changes only at
-    that edge. Reset holds the mid-scale word and the seed.
+    that edge. Reset holds the mid-scale word and the seed. start_unreset() is the
+    simulation model's power-up: every flop at zero and no reset edge.
     """
 
     def __init__(self, seed: int = LFSR_SEED):
@@ -62,8 +63,13 @@ class Scrambler:
         self.state = self.seed
         self.held = RESET_THERM
 
+    def start_unreset(self) -> None:
+        self.state = 0
+        self.held = 0
+
     def fall(self, therm: int) -> None:
-        self.state = lfsr_advance(self.state)
+        # a zero LFSR never leaves zero, so it steps on from the seed
+        self.state = lfsr_advance(self.state or self.seed)
         self.held = therm
 
     @property

@@ -43,7 +43,8 @@ below). The datasheet (`doc/datasheet.rst`) gives the full tables.
 | figure | limit | result (worst corner, margin) | source, run |
 |---|---|---|---|
 | sinc2 mean error of 128 codes, -0.5, 0, +0.5 FS | 0.5 % FS | 0.084 / 0.000 / 0.084 at tt, worst 0.108 at ff_cold -0.5 and +0.5 FS (0.39 margin); every corner converted every input | schematic, mod_dc, CI run |
-| the same at 0 FS after a late start (CLK and RST_N 50 ns after a 100 ns ramp), ff_cold | 0.5 % FS | 0.000 (0.5 margin); 0 of 144 phase-2 checks failed and no SEL edge in p2, but SEL never moved after 0.18 us (scrambler not seeded, pending list), start-up 0.62 us | schematic, mod_dc, CI run |
+| the same at 0 FS after a late start (CLK and RST_N 50 ns after a 100 ns ramp), ff_cold | 0.5 % FS | 0.000 (0.5 margin); 0 of 144 phase-2 checks failed and no SEL edge in p2, start-up 0.62 us | schematic, mod_dc, CI run |
+| distinct select words at the commonest inner code in that late start, ff_cold | 2 at least | 56 in 144 conversions at code 4 | schematic, mod_dc, CI run |
 | phase-2 checks with a selected count other than the thermometer's, and SEL edges in p2, the twelve runs of -0.5, 0 and +0.5 FS | 0, 0 | 0, 0; SEL settles 1.09 ns (ff_cold) to 2.07 ns (ss_hot) before p2 | schematic, mod_dc, CI run |
 | the same at -0.4375 FS, off the DAC levels, tt and ss_cold (held there for CI time) | 0.5 % FS | 0.066 at tt (0.434 margin), 0.054 at ss_cold; the model decodes -1.75 codes exactly, so model_diff is the same | schematic, mod_dc, CI run |
 | transistors against the model, sinc2 mean of 128 codes, the same inputs | 0.5 % FS | worst 0.108 at ff_cold -0.5 and +0.5 FS; the model decodes every input exactly, so each difference is the transistor error | schematic and model, mod_dc, CI run |
@@ -72,9 +73,7 @@ one failure, device_voltage, is on the pending list) and SIGNOFF PASS for
 `signoff/int1.toml`. The fifteen whole-modulator runs of 154 clocks run at
 three times ngspice's default charge floor, with 1 aF from every node to
 ground, which together save about a quarter of the Newton iterations. CI's
-120 minutes are met on this machine, and the aim of 30 minutes is not. In the
-late start at ff_cold the scrambler was never seeded, so SEL held one pattern
-for the whole run and the row passed on a stuck selection (pending list).
+120 minutes are met on this machine, and the aim of 30 minutes is not.
 
 ## Running it
 
