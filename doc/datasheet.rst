@@ -170,7 +170,7 @@ Results
 -------
 
 All figures are from the clean-clone CI run of ``signoff run`` on 2026-12-23
-(the CI run, commit fcc3d87, 3187 s on 8 cores) unless a row or paragraph names
+(the CI run, commit 8a64b42, 3544 s on 8 cores) unless a row or paragraph names
 another run. The transistor figures come
 from the schematic with estimated wire loads, the extracted int1 figures from
 its layout, and the SNDR figures from the real-number model with the block
@@ -278,7 +278,7 @@ parameters of the same corner's schematic. Corners: tt (1.2 V, 27 C), ss_hot
    * - route violations, setup and hold slack, decision to select
      - slow and fast corners, 5 % derate
      - 0, 0 ns, 0 ns, 5 ns
-     - 0, 0.33 ns, 0.097 ns, 4.47 ns
+     - 0, 0.33 ns, 0.090 ns, 4.47 ns
      - routed logic
 
 Whole modulator (mod_dc)
@@ -334,7 +334,9 @@ counts the distinct select words at the commonest inner code, read in the
 middle of each phase 2 after start-up; a scrambler that never runs gives
 one. In the late start it found 56 words in 144 conversions at code 4 (row
 ``mod_late_start_scrambled``, 2 at least). In the twelve runs of -0.5, 0 and +0.5 FS SEL settled 1.09 ns
-(ff_cold) to 2.07 ns (ss_hot) before p2. The off-grid input is held at tt and
+(ff_cold) to 2.07 ns (ss_hot) before p2, and the commonest inner code met 8
+to 55 select words (8 where it was one element or seven, each of which has
+eight words). The off-grid input is held at tt and
 ss_cold only, to keep CI's time. In every phase 2 after start-up the
 bench compares the count of selected elements with the thermometer count and
 fails on any difference, and it fails on any SEL edge while p2 is high. It
@@ -385,8 +387,14 @@ the second, RST_N rises at the end of a 100 ns supply ramp and CLK starts
 150 ns later. The testbench reads each integrator's differential output 1 ns
 before RST_N rises. Without the output short, the design review (P5) found
 that an offset of 0.8 mV would put x1 0.17 to 0.29 V off at that moment. The
-figures are from the schematic, in the run of 2026-12-23
-(``benches/reset.toml``).
+figures are from the schematic (``benches/reset.toml``). The offset runs are
+from the run of 2026-12-23 before the scrambler's zero guard; CLK runs through
+their reset as in CI's default start-up, which seeds the scrambler with or
+without the guard. The early-release runs are from
+``signoff sim`` of 2026-12-23 with the guard, since no logic-clock edge comes
+during that reset; the commonest inner code met 26 (ss_cold) and 27
+(ff_cold) select words (row ``early_release_scrambled``), and the error,
+start-up and states at release came out as in the first runs.
 
 .. list-table::
    :header-rows: 1
@@ -604,13 +612,13 @@ included.
      - 0.33 (1.86 at the fast corner)
    * - worst hold slack, fast corner (ns)
      - at least 0
-     - 0.097 (0.305 at the slow corner)
+     - 0.090 (0.292 at the slow corner)
    * - decision to select, slow / fast corner (ns)
      - 5
      - 4.47 / 2.94
    * - cells, core area
      - reported
-     - 12,700 cells without fillers and taps, core 0.381 mm2
+     - 12,721 cells, core 0.380 mm2
 
 Integrator loops (int1_ac, int2_ac)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -874,7 +882,7 @@ scrambler for d_cosim. The main commands are:
      - What it does
    * - ``make test``
      - the pytest cases, then ``signoff run`` on ``signoff/firsigma.toml`` and
-       ``signoff/int1.toml``, then the pending list (about 100 minutes on 8
+       ``signoff/int1.toml``, then the pending list (about 60 minutes on 8
        cores)
    * - ``make dc VIN_FS=0.5 CORNER=tt``
      - one whole-modulator conversion on transistors, with its model

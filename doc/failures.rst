@@ -846,8 +846,8 @@ verification run with int1's and int2's rst_n tied high inside the top
 level, the same 30-clock run at ff_cold stayed at 0x0F as well. An earlier
 30-clock copy here without those devices did scramble; its difference was
 not traced. The early release of ``make reset-recovery`` has no logic-clock
-fall during reset either, so its runs of 2026-12-23 had the same stuck
-scrambler.
+fall during reset either, so its first runs had the same cause; SEL was not
+examined in them.
 
 The testbench missed it because mod_dc checked only each phase 2's count
 and SEL's timing. It now prints select_words, the number of distinct select
@@ -865,6 +865,9 @@ and checks 64 clocks against the reference; the old logic mismatched 60 of
 them and showed one word (fault ``scrambler_zero_lock``). With the fix, the
 same ``signoff sim`` run of the late start at ff_cold gave 56 words in 144
 conversions at code 4, no phase-2 count error and no SEL edge in p2, SEL
-1.094 ns before p2, 0.000 % FS and start-up in 0.62 us. ``make flow`` gave
-0.327 ns of setup slack, 0.090 ns of hold slack and 4.473 ns from decision to
-select.
+1.094 ns before p2, 0.000 % FS and start-up in 0.62 us, and the clean-clone
+CI run of 8a64b42 gave the same. ``make flow`` gave 0.327 ns of setup slack,
+0.090 ns of hold slack and 4.473 ns from decision to select, and CI the same.
+The early release, run again with the fix at ss_cold and ff_cold, gave 26
+and 27 words, with the same error, start-up and states at release as its
+first runs.

@@ -45,7 +45,7 @@ below). The datasheet (`doc/datasheet.rst`) gives the full tables.
 | sinc2 mean error of 128 codes, -0.5, 0, +0.5 FS | 0.5 % FS | 0.084 / 0.000 / 0.084 at tt, worst 0.108 at ff_cold -0.5 and +0.5 FS (0.39 margin); every corner converted every input | schematic, mod_dc, CI run |
 | the same at 0 FS after a late start (CLK and RST_N 50 ns after a 100 ns ramp), ff_cold | 0.5 % FS | 0.000 (0.5 margin); 0 of 144 phase-2 checks failed and no SEL edge in p2, start-up 0.62 us | schematic, mod_dc, CI run |
 | distinct select words at the commonest inner code in that late start, ff_cold | 2 at least | 56 in 144 conversions at code 4 | schematic, mod_dc, CI run |
-| phase-2 checks with a selected count other than the thermometer's, and SEL edges in p2, the twelve runs of -0.5, 0 and +0.5 FS | 0, 0 | 0, 0; SEL settles 1.09 ns (ff_cold) to 2.07 ns (ss_hot) before p2 | schematic, mod_dc, CI run |
+| phase-2 checks with a selected count other than the thermometer's, and SEL edges in p2, the twelve runs of -0.5, 0 and +0.5 FS | 0, 0 | 0, 0; SEL settles 1.09 ns (ff_cold) to 2.07 ns (ss_hot) before p2; 8 to 55 select words at the commonest inner code (8 of 8 possible for one or seven elements) | schematic, mod_dc, CI run |
 | the same at -0.4375 FS, off the DAC levels, tt and ss_cold (held there for CI time) | 0.5 % FS | 0.066 at tt (0.434 margin), 0.054 at ss_cold; the model decodes -1.75 codes exactly, so model_diff is the same | schematic, mod_dc, CI run |
 | transistors against the model, sinc2 mean of 128 codes, the same inputs | 0.5 % FS | worst 0.108 at ff_cold -0.5 and +0.5 FS; the model decodes every input exactly, so each difference is the transistor error | schematic and model, mod_dc, CI run |
 | start-up (integrators' CM within 30 mV) | 2 us | 0.72 us at ss_hot and ss_cold (1.28 us margin), 0.67 us at tt and ff_cold | schematic, mod_dc, CI run |
@@ -64,11 +64,11 @@ below). The datasheet (`doc/datasheet.rst`) gives the full tables.
 | largest MOS terminal voltage in int1 and the quantizer, ff_cold | 1.6 V | 2.017 V at ff_cold, MC's drain to bulk in the bootstrap (missed); -1, +1, +1.5 FS give 1.878, 1.878, 2.017 V | schematic, soa, CI run |
 | slowest mid-rail switch, time constants in its time | 7 | 10.85 at ss_cold (3.85 margin) | schematic, switch_ron, CI run |
 | scrambler and calibration logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL around the model in Icarus, logic_tb, CI run |
-| dac_cal routed: violations, setup slack (slow), hold slack (fast), decision to select (slow) | 0, 0, 0, 5 ns | 0, 0.37 ns, 0.096 ns, 4.43 ns; 12,799 cells, core 0.377 mm2 | OpenROAD flow, flow, CI run |
+| dac_cal routed: violations, setup slack (slow), hold slack (fast), decision to select (slow) | 0, 0, 0, 5 ns | 0, 0.33 ns, 0.090 ns, 4.47 ns; 12,721 cells, core 0.380 mm2 | OpenROAD flow, flow, CI run |
 
-The CI run is `bash .ci/run` on a clean clone of commit fcc3d87 on 2026-12-23,
-with an empty HOME, started at 01:05 on 8 cores. It ended in 3187 s of wall
-time with 21474 s of CPU, with SIGNOFF OPEN for `signoff/firsigma.toml` (its
+The CI run is `bash .ci/run` on a clean clone of commit 8a64b42 on 2026-12-23,
+with an empty HOME, started at 07:26 on 8 cores. It ended in 3544 s of wall
+time with 22405 s of CPU, with SIGNOFF OPEN for `signoff/firsigma.toml` (its
 one failure, device_voltage, is on the pending list) and SIGNOFF PASS for
 `signoff/int1.toml`. The fifteen whole-modulator runs of 154 clocks run at
 three times ngspice's default charge floor, with 1 aF from every node to
